@@ -157,8 +157,8 @@ C {lab_pin.sym} 1100 160 0 0 {name=l64 sig_type=std_logic lab=vdda}
 T {source} 1040 205 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 160 0 0 {name=CC
 model=cap_cmim
-w='sqrt((20/1.5*scale)*1e-12)'
-l='sqrt((20/1.5*scale)*1e-12)'
+w='sqrt((25/1.5*scale)*1e-12)'
+l='sqrt((25/1.5*scale)*1e-12)'
 m=1
 spiceprefix=X
 }

@@ -140,7 +140,7 @@ C {lab_pin.sym} 620 300 0 0 {name=l38 sig_type=std_logic lab=vdda}
 T {turns Mtop off} 540 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=Mcascode
 l=0.13u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -153,7 +153,7 @@ C {lab_pin.sym} 820 300 0 0 {name=l42 sig_type=std_logic lab=mid}
 T {limits Mdischarge drain, p-well on mid} 740 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=Mdischarge
 l=0.13u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -166,7 +166,7 @@ C {lab_pin.sym} 1020 300 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {gate to vss, last at turn-off} 940 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=Mdischarge2
 l=0.13u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
