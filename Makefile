@@ -5,14 +5,40 @@ PYTHON ?= python3
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sym)))
 
-.PHONY: all netlist check clean
+.PHONY: all views netlist cosim convert test signoff check clean
 
-all: netlist
+# every view, then one conversion at the typical corner
+all: convert
+
+views: netlist cosim
 
 netlist: $(LEAVES:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $*
+
+# logic for d_cosim; the library generator names its output after the first .v file
+cosim: build/cosim/naiadc_digital_cosim.so
+
+build/cosim/naiadc_digital_cosim.so: rtl/naiadc_digital_cosim.sv rtl/naiadc_digital.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cp rtl/naiadc_digital_cosim.sv build/cosim/naiadc_digital_cosim.v
+	cd build/cosim && ngspice vlnggen naiadc_digital_cosim.v ../../rtl/naiadc_digital.sv > vlnggen.log 2>&1
+	sed -n 2p build/cosim/naiadc_digital_cosim_obj_dir/inputs.h | grep -q 'VL_DATA(,sense,28,0)'
+	test "$$(grep -c VL_DATA build/cosim/naiadc_digital_cosim_obj_dir/inputs.h)" = 2
+	test -f $@
+
+convert: views
+	signoff sim signoff/naiadc.toml converter --corner tt
+	cat build/signoff/naiadc.sim.converter/spec/converter/tt/record.txt
+
+test: views
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	signoff run signoff/naiadc.toml
+
+check: test signoff
 
 clean:
 	rm -rf build spec

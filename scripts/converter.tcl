@@ -1,0 +1,318 @@
+#!/usr/bin/env tclsh
+# converter bench: stage-1 weights through the calibration port, then the whole converter
+# on transistors with the logic in d_cosim, at the corner that signoff sets
+
+set root [pwd]
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+    if {![info exists env($name)]} { puts stderr "converter: $name is not set"; exit 2 }
+}
+set dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set library $root/build/cosim/naiadc_digital_cosim.so
+if {![file exists $library]} {
+    puts stderr "converter: $library is missing, run make first"; exit 2
+}
+
+# timing: clk rises at 10 ns + k T, ph1 follows clk high
+set period 50e-9
+set clk_rise 10e-9
+set vref [expr {$vdd / 2.0}]
+set lsb [expr {2.0 * $vref / 1024}]
+
+proc fmt {x} { return [format %.6g $x] }
+
+# Bench supplies and references: the supply through 0.5 ohm, references and VCM through 10 ohm,
+# clock and inputs through 50 ohm with 100 ps edges.
+proc supplies {vdd} {
+    return "vvdda vdda_s 0 $vdd
+rvdda vdda_s vdda 0.5
+vvrefp vrefp_s 0 [fmt [expr {0.75 * $vdd}]]
+rvrefp vrefp_s vrefp 10
+vvrefn vrefn_s 0 [fmt [expr {0.25 * $vdd}]]
+rvrefn vrefn_s vrefn 10
+vvcm vcm_s 0 [fmt [expr {0.5 * $vdd}]]
+rvcm vcm_s vcm 10
+vclk clk_s 0 pulse(0 $vdd 10n 100p 100p 24.9n 50n)
+rclk clk_s clk 50
+"
+}
+
+# piecewise-linear logic source with 100 ps edges, from a list of {time level} changes
+proc logic_source {name node changes vdd} {
+    set level 0
+    if {[llength $changes] && [lindex $changes 0] == 0} {
+        set level [lindex $changes 1]
+        set changes [lrange $changes 2 end]
+    }
+    set points "0 [expr {$level * $vdd}]"
+    foreach {time value} $changes {
+        if {$value == $level} continue
+        lappend points [fmt $time] [expr {$level * $vdd}] [fmt [expr {$time + 100e-12}]] [expr {$value * $vdd}]
+        set level $value
+    }
+    return "$name ${node}_s 0 pwl($points)\nr$name ${node}_s $node 50\n"
+}
+
+proc run_ngspice {deck log} {
+    if {[catch {exec ngspice -b $deck >& $log} err]} {
+        puts stderr "converter: ngspice failed on [file tail $deck], see $log"
+        exit 1
+    }
+    set fh [open $log]
+    set text [read $fh]
+    close $fh
+    if {[regexp -line {^(Error|ERROR).*$} $text line] || [string match "*simulation interrupted*" $text]} {
+        puts stderr "converter: [file tail $deck]: $line"
+        exit 1
+    }
+    return $text
+}
+
+proc thermometer {code width} {
+    set bits {}
+    set ones [expr {$code + $width / 2}]
+    for {set i 0} {$i < $width} {incr i} { lappend bits [expr {$i < $ones ? 1 : 0}] }
+    return $bits
+}
+
+# ---------------------------------------------------------------- stage-1 weights
+# Each measurement holds its pattern for two conversions and reads the residue at the end
+# of the second ph2. The ph1 bits change in mid ph2 and the ph2 bits in mid ph1, so each
+# changes while mdac1 is not using it.
+
+set measurements {}
+lappend measurements [list 0 0 0 0]
+for {set d 0} {$d < 4} {incr d} {
+    lappend measurements [list $d $d [expr {$d + 1}] $d] [list $d $d $d [expr {$d + 1}]]
+}
+for {set d 0} {$d > -4} {incr d -1} {
+    lappend measurements [list $d $d [expr {$d - 1}] $d] [list $d $d $d [expr {$d - 1}]]
+}
+lappend measurements [list 0 0 0 0]
+
+set start_cycles 6
+set changes [dict create]
+set reads {}
+set cycle $start_cycles
+foreach m $measurements {
+    lassign $m ph1_p ph1_n ph2_p ph2_n
+    set t1 [expr {$clk_rise + ($cycle - 1) * $period + 38e-9}]
+    set t2 [expr {$clk_rise + $cycle * $period + 12e-9}]
+    foreach side {p n} ph1code [list $ph1_p [expr {-$ph1_n}]] ph2code [list $ph2_p [expr {-$ph2_n}]] {
+        foreach bit [thermometer $ph1code 8] i {0 1 2 3 4 5 6 7} {
+            dict lappend changes cal${side}1_$i $t1 $bit
+        }
+        foreach bit [thermometer $ph2code 8] i {0 1 2 3 4 5 6 7} {
+            dict lappend changes cal${side}2_$i $t2 $bit
+        }
+    }
+    lappend reads [expr {$clk_rise + ($cycle + 2) * $period - 1.5e-9}]
+    incr cycle 2
+}
+set weights_stop [expr {$clk_rise + ($cycle + 1) * $period}]
+
+set deck "stage-1 weights through the calibration port
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $root/spice/wires/mdac1_wires.spice
+* switched-capacitor nodes have no DC path, so a 1 Tohm shunt gives the operating point one
+.option method=gear reltol=1e-4 rshunt=1e12
+[supplies $vdd]
+[logic_source vcal cal_en {0 1} $vdd]
+"
+foreach side {p n} {
+    foreach phase {1 2} {
+        for {set i 0} {$i < 8} {incr i} {
+            append deck [logic_source vcal${side}${phase}_$i cal${side}${phase}_$i [dict get $changes cal${side}${phase}_$i] $vdd]
+        }
+    }
+}
+set calports {}
+foreach side {p n} {
+    foreach phase {1 2} { for {set i 0} {$i < 8} {incr i} { lappend calports cal${side}${phase}_$i } }
+}
+append deck "xclock vdda 0 clk ph1 ph1b ph1e ph1d ph2 ph2b ph2e ph2d stb1 stb2 clock_gen
+xbias vdda 0 ib1 ib2 ib3 ib4 ib5 bias_gen
+xmdac vdda 0 ph1 ph1b ph1e ph1d ph2 ph2b vcm vcm cal_en
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ [lrange $calports 0 7] [lrange $calports 16 23] [lrange $calports 8 15] [lrange $calports 24 31]
++ vrefp vrefn vcm ib1 voutp voutn mdac1
+* stage-2 input as load: four 150 fF caps and six 30 fF networks per side
+xloadp voutp vrefn cap_cmim w=20.9u l=20.9u m=1
+xloadn voutn vrefn cap_cmim w=20.9u l=20.9u m=1
+* unused bias outputs see the amplifiers' diodes
+"
+foreach b {2 3 4 5} {
+    append deck "xdiode$b ib$b ib$b vdda vdda sg13_lv_pmos w=2u l=1u\n"
+}
+append deck ".control
+set num_threads=1
+tran 20p [fmt $weights_stop] uic
+"
+set k 0
+foreach t $reads {
+    append deck "meas tran res$k find v(voutp,voutn) at=[fmt $t]\n"
+    incr k
+}
+append deck ".endc\n.end\n"
+
+set fh [open $dir/weights.sp w]
+puts $fh $deck
+close $fh
+set log [run_ngspice $dir/weights.sp $dir/weights.log]
+
+set residues {}
+for {set k 0} {$k < [llength $reads]} {incr k} {
+    if {![regexp -line "^res$k\\s*=\\s*(\\S+)" $log -> value]} {
+        puts stderr "converter: residue $k not measured"; exit 1
+    }
+    lappend residues $value
+}
+
+# step between codes = -128 (dP + dN) / Vref, offset the mean of the first and last reading
+set offset [expr {([lindex $residues 0] + [lindex $residues end]) / 2.0}]
+set weight(0) 0.0
+set index 1
+for {set d 0} {$d < 4} {incr d} {
+    set step [expr {-128.0 * ([lindex $residues $index] + [lindex $residues [expr {$index + 1}]] - 2 * $offset) / $vref}]
+    set weight([expr {$d + 1}]) [expr {$weight($d) + $step}]
+    incr index 2
+}
+for {set d 0} {$d > -4} {incr d -1} {
+    set step [expr {-128.0 * ([lindex $residues $index] + [lindex $residues [expr {$index + 1}]] - 2 * $offset) / $vref}]
+    set weight([expr {$d - 1}]) [expr {$weight($d) + $step}]
+    incr index 2
+}
+set fh [open $dir/weights.txt w]
+for {set d -4} {$d <= 4} {incr d} {
+    set quarter($d) [expr {round(4 * $weight($d))}]
+    puts $fh "$d [format %.3f $weight($d)] $quarter($d)"
+    puts "weight_[expr {$d + 4}]_lsb = [format %.3f $weight($d)]"
+}
+close $fh
+puts "stage1_offset_mv = [format %.3f [expr {1000 * $offset}]]"
+puts "stage1_offset_drift_mv = [format %.3f [expr {1000 * ([lindex $residues end] - [lindex $residues 0])}]]"
+
+# ---------------------------------------------------------------- whole converter
+# Reset for two cycles, weights loaded in the next nine, conversions counted from the eighth.
+# The code of the sample taken in cycle k leaves the logic after the rising edge of cycle k + 5.
+
+set first_counted 7
+set counted 16
+set latency 5
+set stop [expr {$clk_rise + ($first_counted + $counted + $latency + 1) * $period}]
+set frequency 1.25e6
+set amplitude [expr {($vref - $lsb) / 2.0}]
+set vcm [expr {$vdd / 2.0}]
+
+set deck "naiadc converting a 1.25 MHz full-scale sine
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $root/spice/naiadc.spice
+.include $root/spice/stage1.spice
+.include $root/spice/stage2.spice
+.include $root/spice/stage_1p5.spice
+.include $root/spice/flash3.spice
+.include $root/spice/wires/mdac1_wires.spice
+.include $root/spice/wires/stage1_wires.spice
+.include $root/spice/wires/stage_wires.spice
+* switched-capacitor nodes have no DC path, so a 1 Tohm shunt gives the operating point one
+.option method=gear reltol=1e-4 rshunt=1e12
+[supplies $vdd]
+vinp inp_s 0 sin([fmt $vcm] [fmt $amplitude] [fmt $frequency] 0 0 30)
+rinp inp_s vinp 50
+vinn inn_s 0 sin([fmt $vcm] [fmt [expr {-$amplitude}]] [fmt $frequency] 0 0 30)
+rinn inn_s vinn 50
+"
+set rst_changes [list [expr {$clk_rise + 1.5 * $period}] 1]
+append deck [logic_source vrst rst_n $rst_changes $vdd]
+set load_changes [dict create we {} a3 {} a2 {} a1 {} a0 {}]
+for {set b 12} {$b >= 0} {incr b -1} { dict set load_changes w$b {} }
+for {set i 0} {$i < 9} {incr i} {
+    set t [expr {$clk_rise + (2 + $i) * $period + 30e-9}]
+    set value [expr {$quarter([expr {$i - 4}]) & 0x1fff}]
+    dict lappend load_changes we $t 1
+    foreach b {3 2 1 0} { dict lappend load_changes a$b $t [expr {($i >> $b) & 1}] }
+    for {set b 12} {$b >= 0} {incr b -1} { dict lappend load_changes w$b $t [expr {($value >> $b) & 1}] }
+}
+dict lappend load_changes we [expr {$clk_rise + 11 * $period + 30e-9}] 0
+dict for {bit changes} $load_changes {
+    append deck [logic_source vld_$bit ld_$bit $changes $vdd]
+}
+
+set comp {}
+for {set i 26} {$i >= 0} {incr i -1} { lappend comp c$i }
+set load_nodes {ld_we ld_a3 ld_a2 ld_a1 ld_a0}
+for {set b 12} {$b >= 0} {incr b -1} { lappend load_nodes ld_w$b }
+set digital_in {}
+for {set i 0} {$i < 47} {incr i} { lappend digital_in d$i }
+set digital_out {}
+set analog_out {}
+for {set i 0} {$i < 17} {incr i} { lappend digital_out q$i; lappend analog_out o$i }
+
+append deck "xdut vinp vinn clk vdda 0 vrefp vrefn vcm fine0 fine1 0
++ [string repeat {0 } 32]
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19
++ c20 c21 c22 c23 c24 c25 c26 naiadc
+* logic: comparator bits and clock in, code and fine out
+abridge \[clk rst_n $comp $load_nodes\] \[$digital_in\] tologic
+.model tologic adc_bridge(in_low=[fmt [expr {$vdd / 2}]] in_high=[fmt [expr {$vdd / 2}]] rise_delay=50p fall_delay=50p)
+alogic \[[lrange $digital_in 0 28]\] \[[lrange $digital_in 29 end]\] \[$digital_out\] logic
+.model logic d_cosim simulation=\"$library\"
+aback \[$digital_out\] \[$analog_out\] fromlogic
+.model fromlogic dac_bridge(out_low=0 out_high=$vdd t_rise=100p t_fall=100p)
+rfine1 o13 fine1 100
+rfine0 o14 fine0 100
+cfine1 fine1 0 20f
+cfine0 fine0 0 20f
+.control
+set num_threads=1
+save v(inp_s) v(inn_s) v(clk) v(xdut.ph1e) v(xdut.r1p) v(xdut.r1n) i(vvdda) i(vvrefp) i(vvrefn) i(vvcm) [join [lmap n $analog_out {string cat v($n)}] { }]
+tran 20p [fmt $stop] uic
+"
+set window_start [expr {$clk_rise + $first_counted * $period}]
+set window_stop [expr {$window_start + $counted * $period}]
+foreach src {vvdda vvrefp vvrefn vvcm} {
+    append deck "meas tran i_$src avg i($src) from=[fmt $window_start] to=[fmt $window_stop]\n"
+}
+set cm_time [fmt [expr {$clk_rise + ($first_counted + 1) * $period - 1.5e-9}]]
+append deck "meas tran r1p_first find v(xdut.r1p) at=$cm_time
+meas tran r1n_first find v(xdut.r1n) at=$cm_time
+wrdata $dir/converter.data v(inp_s) v(inn_s) v(clk) v(xdut.ph1e) [join [lmap n [lrange $analog_out 0 12] {string cat v($n)}] { }]
+.endc
+.end
+"
+
+set fh [open $dir/converter.sp w]
+puts $fh $deck
+close $fh
+set log [run_ngspice $dir/converter.sp $dir/converter.log]
+
+# power delivered by the supply and the reference sources over the counted record
+set levels [dict create vvdda $vdd vvrefp [expr {0.75 * $vdd}] vvrefn [expr {0.25 * $vdd}] vvcm [expr {0.5 * $vdd}]]
+set power 0.0
+dict for {src level} $levels {
+    if {![regexp -line "^i_$src\\s*=\\s*(\\S+)" $log -> current]} {
+        puts stderr "converter: current of $src not measured"; exit 1
+    }
+    set power [expr {$power - $level * $current}]
+}
+foreach side {p n} {
+    if {![regexp -line "^r1${side}_first\\s*=\\s*(\\S+)" $log -> r1$side]} {
+        puts stderr "converter: stage-1 output not measured"; exit 1
+    }
+}
+set cm_first [expr {($r1p + $r1n) / 2.0}]
+
+# record: input at each ph1e fall, code read 12 ns after the rising edge LATENCY cycles on
+if {[catch {exec python3 $root/scripts/converter_record.py $dir/converter.data $dir/record.txt \
+        --vdd $vdd --period $period --clk-rise $clk_rise --first $first_counted \
+        --count $counted --latency $latency} err]} {
+    puts stderr "converter: record extraction failed: $err"; exit 1
+}
+if {[catch {exec python3 $root/scripts/adc_analysis.py error $dir/record.txt --samples $counted} result]} {
+    puts stderr "converter: analysis failed: $result"; exit 1
+}
+puts $result
+puts "power_mw = [format %.4f [expr {1000 * $power}]]"
+puts "stage1_cm_error_mv = [format %.2f [expr {1000 * ($cm_first - $vcm)}]]"

@@ -1,0 +1,51 @@
+// Reset test for naiadc_digital: every output must be known from the first clock edge
+// under reset, with the comparator inputs unknown, and stay known once inputs are driven.
+`timescale 1ns/1ps
+
+module tb_reset;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'bx;
+    logic [26:0] comp = 'x;
+    logic weight_we = 1'b0;
+    logic [3:0] weight_addr = '0;
+    logic signed [12:0] weight_data = '0;
+    logic [9:0] code;
+    logic ovf, unf, valid, cal_en, cal_busy;
+    logic [1:0] fine;
+
+    naiadc_digital dut (.*);
+
+    always #25 clk = ~clk;
+
+    int unknown = 0;
+    int checks = 0;
+
+    task automatic check_outputs;
+        logic [16:0] outputs;
+        outputs = {code, ovf, unf, valid, fine, cal_en, cal_busy};
+        checks++;
+        for (int i = 0; i < 17; i++)
+            if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown++;
+    endtask
+
+    initial begin
+        #1 rst_n = 1'b0;
+        repeat (4) begin
+            @(posedge clk) #2 check_outputs();
+            @(negedge clk) #2 check_outputs();
+        end
+        @(negedge clk) begin
+            comp = {7'b0001111, 2'b01, 2'b01, 2'b01, 6'b000111, 8'b00001111};
+            rst_n = 1'b1;
+        end
+        repeat (12) begin
+            @(posedge clk) #2 check_outputs();
+            @(negedge clk) #2 check_outputs();
+        end
+        $display("checks = %0d", checks);
+        $display("unknown_outputs = %0d", unknown);
+        $finish;
+    end
+
+endmodule
