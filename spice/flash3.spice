@@ -6,7 +6,10 @@
 xnetbp vdda vss phd vdda vinp vinp gnetp wnetp bootstrap_switch w=3u wslave=42u
 xnetbn vdda vss phd vdda vinn vinn gnetn wnetn bootstrap_switch w=3u wslave=42u
 
-xnet0 vdda vss phe phd vinp vinn gnetp gnetn wnetp wnetn vrefp vrefn fine0 fine1 np0 nn0 comparator_input_flash j=-3
+* The -3/4 threshold has no fine shift: with sixteen units a side its steered units would
+* leave one fixed group empty. Stage 5 keeps the flash input within +-Vref/2 but for errors,
+* so this threshold is crossed only beyond the redundancy.
+xnet0 vdda vss phe phd vinp vinn gnetp gnetn wnetp wnetn vrefp vrefn np0 nn0 comparator_input k=-6
 xnet1 vdda vss phe phd vinp vinn gnetp gnetn wnetp wnetn vrefp vrefn fine0 fine1 np1 nn1 comparator_input_flash j=-2
 xnet2 vdda vss phe phd vinp vinn gnetp gnetn wnetp wnetn vrefp vrefn fine0 fine1 np2 nn2 comparator_input_flash j=-1
 xnet3 vdda vss phe phd vinp vinn gnetp gnetn wnetp wnetn vrefp vrefn fine0 fine1 np3 nn3 comparator_input_flash j=0

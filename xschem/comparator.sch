@@ -12,8 +12,8 @@ C {opin.sym} -400 160 0 0 {name=p5 lab=outn}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
-l=0.13u
-w=1u
+l=0.5u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -23,10 +23,10 @@ C {lab_pin.sym} 20 -30 0 0 {name=l8 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 0 2 0 {name=l9 sig_type=std_logic lab=stb}
 C {lab_pin.sym} 20 30 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {tail sets integration time} 70 -10 0 0 0.2 0.2 {}
+T {weak tail, input gm/Id high} 70 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M2
-l=0.2u
-w=6u
+l=0.26u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -36,10 +36,10 @@ C {lab_pin.sym} 20 110 0 0 {name=l12 sig_type=std_logic lab=fn}
 C {lab_pin.sym} -20 140 2 0 {name=l13 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 170 0 0 {name=l14 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 140 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {input W/L 6/0.2 for offset} 70 130 0 0 0.2 0.2 {}
+T {W/L 8/0.26 for offset} 70 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M3
-l=0.2u
-w=6u
+l=0.26u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -49,7 +49,7 @@ C {lab_pin.sym} 20 250 0 0 {name=l16 sig_type=std_logic lab=fp}
 C {lab_pin.sym} -20 280 2 0 {name=l17 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 310 0 0 {name=l18 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 280 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {input W/L 6/0.2 for offset} 70 270 0 0 0.2 0.2 {}
+T {W/L 8/0.26 for offset} 70 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 420 0 0 {name=M4
 l=0.13u
 w=1u
@@ -168,8 +168,8 @@ C {lab_pin.sym} 420 30 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {latch nmos} 470 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 140 0 0 {name=M13
-l=0.13u
-w=1u
+l=0.26u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -179,10 +179,10 @@ C {lab_pin.sym} 420 110 0 0 {name=l56 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 380 140 2 0 {name=l57 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 420 170 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 140 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {reset and injection} 470 130 0 0 0.2 0.2 {}
+T {W/L 2/0.26, offset after gain} 470 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=M14
-l=0.13u
-w=1u
+l=0.26u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -192,7 +192,7 @@ C {lab_pin.sym} 420 250 0 0 {name=l60 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 380 280 2 0 {name=l61 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 420 310 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 280 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {reset and injection} 470 270 0 0 0.2 0.2 {}
+T {W/L 2/0.26, offset after gain} 470 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=M15
 l=0.13u
 w=1u

@@ -10,6 +10,8 @@ C {ipin.sym} -400 80 0 0 {name=p3 lab=vinp}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=vinn}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=gatep}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=gaten}
+C {ipin.sym} -560 200 0 0 {name=pwellp lab=wellp}
+C {ipin.sym} -560 240 0 0 {name=pwelln lab=welln}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=vrefp}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=vrefn}
 C {opin.sym} -400 320 0 0 {name=p9 lab=outp}
@@ -157,8 +159,8 @@ spiceprefix=X
 C {lab_pin.sym} 20 1370 0 0 {name=l53 sig_type=std_logic lab=pp}
 C {lab_pin.sym} -20 1400 2 0 {name=l54 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 20 1430 0 0 {name=l55 sig_type=std_logic lab=vinp}
-C {lab_pin.sym} 20 1400 0 0 {name=l56 sig_type=std_logic lab=vinp}
-T {slave switch, bulk to source} 70 1390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1400 0 0 {name=l56 sig_type=std_logic lab=wellp}
+T {slave, bulk to source, own p-well} 70 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M12
 l=0.13u
 w=1u
@@ -193,8 +195,8 @@ spiceprefix=X
 C {lab_pin.sym} 420 250 0 0 {name=l63 sig_type=std_logic lab=pn}
 C {lab_pin.sym} 380 280 2 0 {name=l64 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 420 310 0 0 {name=l65 sig_type=std_logic lab=vinp}
-C {lab_pin.sym} 420 280 0 0 {name=l66 sig_type=std_logic lab=vinp}
-T {slave switch, bulk to source} 470 270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 280 0 0 {name=l66 sig_type=std_logic lab=wellp}
+T {slave, bulk to source, own p-well} 470 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=M14
 l=0.13u
 w=1u
@@ -229,8 +231,8 @@ spiceprefix=X
 C {lab_pin.sym} 420 670 0 0 {name=l73 sig_type=std_logic lab=np}
 C {lab_pin.sym} 380 700 2 0 {name=l74 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 420 730 0 0 {name=l75 sig_type=std_logic lab=vinn}
-C {lab_pin.sym} 420 700 0 0 {name=l76 sig_type=std_logic lab=vinn}
-T {slave switch, bulk to source} 470 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 700 0 0 {name=l76 sig_type=std_logic lab=welln}
+T {slave, bulk to source, own p-well} 470 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 840 0 0 {name=M16
 l=0.13u
 w=1u
@@ -265,8 +267,8 @@ spiceprefix=X
 C {lab_pin.sym} 420 1090 0 0 {name=l83 sig_type=std_logic lab=nn}
 C {lab_pin.sym} 380 1120 2 0 {name=l84 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 420 1150 0 0 {name=l85 sig_type=std_logic lab=vinn}
-C {lab_pin.sym} 420 1120 0 0 {name=l86 sig_type=std_logic lab=vinn}
-T {slave switch, bulk to source} 470 1110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1120 0 0 {name=l86 sig_type=std_logic lab=welln}
+T {slave, bulk to source, own p-well} 470 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1260 0 0 {name=M18
 l=0.13u
 w=1u

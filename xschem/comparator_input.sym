@@ -33,6 +33,8 @@ B 5 -142.5 127.5 -137.5 132.5 {name=gatep dir=in}
 L 7 -140 130 -100 130 {}
 T {gatep} -95 124 0 0 0.2 0.2 {}
 B 5 -142.5 147.5 -137.5 152.5 {name=gaten dir=in}
+B 5 -142.5 207.5 -137.5 212.5 {name=wellp dir=in}
+B 5 -142.5 227.5 -137.5 232.5 {name=welln dir=in}
 L 7 -140 150 -100 150 {}
 T {gaten} -95 144 0 0 0.2 0.2 {}
 B 5 -142.5 167.5 -137.5 172.5 {name=vrefp dir=in}

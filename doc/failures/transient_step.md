@@ -1,0 +1,10 @@
+# Transient step and run time
+
+A 260 ns run of mdac1 with its clock generator and bias took 370 s, and the whole converter
+would have taken hours per corner. The decks called `tran 20p ...`, and ngspice caps the
+internal step at the print step when no maximum is given, so every run took 50 points per
+nanosecond whatever the circuit was doing.
+
+With `tran 0.5n` the same run took 97 s and the stage-1 residue moved by 0.03 mV (0.19997 V
+against 0.20000 V), well inside a quarter LSB. The settling bench keeps 0.2 ns because it
+resolves a 0.1 % error, and every deck uses reltol = 1e-3 with gear integration.
