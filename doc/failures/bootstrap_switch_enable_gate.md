@@ -8,4 +8,4 @@ schematic). Swapping the inputs only moves the same event to every falling clock
 
 An earlier cell replaced the NAND by a pass gate, a hold device and an inverter, which cost three more
 devices. The NAND is back, with a 0.5 um lower device, so there is little overlap into the stack node,
-and a 10 fF MIM capacitor from the stack node to vss. The node now stays above -50 mV at every corner.
+and a 10 fF MIM capacitor from the stack node to vss. No junction of the gate is forward biased by more than 82 mV at any corner (switch_stress, schematic).
