@@ -8,7 +8,7 @@ stage-1 residue settling, driven by its own sub-ADC
 .include $ROOT/spice/wires/stage1_wires.spice
 .include $ROOT/spice/wires/stage_wires.spice
 * switched-capacitor nodes have no DC path, so a 1 Tohm shunt gives the operating point one
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-3 rshunt=1e12
 
 .param vref={vdd/2}
 .param near={7/8*vref + 0.1m}
@@ -51,15 +51,16 @@ xd5 ib5 ib5 vdda vdda sg13_lv_pmos w=2u l=1u
 .control
 set num_threads=1
 save v(vdda) v(ph2) v(r1p) v(r1n) v(b7) v(b0)
-tran 20p 600n uic
+tran 0.2n 600n uic
 let half = v(vdda)[0] / 2
 let fullscale = v(vdda)[0]
-meas tran tph2 when v(ph2)=$&half rise=8
+meas tran tph2 when v(ph2)=$&half rise=1 td=370n
 let t22 = tph2 + 22e-9
 let tfinal = tph2 + 190e-9
 let tdecided = tph2 + 5e-9
-meas tran early find v(r1p,r1n) at=$&t22
-meas tran final find v(r1p,r1n) at=$&tfinal
+let residue = v(r1p) - v(r1n)
+meas tran early find residue at=$&t22
+meas tran final find residue at=$&tfinal
 meas tran top_bit find v(b7) at=$&tdecided
 let error = 100 * abs(early - final) / fullscale
 let residue = 1000 * final

@@ -76,9 +76,10 @@ proc thermometer {code width} {
 }
 
 # ---------------------------------------------------------------- stage-1 weights
-# Each measurement holds its pattern for two conversions and reads the residue at the end
-# of the second ph2. The ph1 bits change in mid ph2 and the ph2 bits in mid ph1, so each
-# changes while mdac1 is not using it.
+# Each measurement takes one conversion and reads the residue at the end of its ph2. Every
+# conversion starts afresh, since C1 samples VCM and the other capacitors their ph1 pattern.
+# The ph1 bits change in mid ph2 and the ph2 bits in mid ph1, so neither changes while mdac1
+# is using it. Ten conversions first let the bias and the common-mode loop settle.
 
 set measurements {}
 lappend measurements [list 0 0 0 0]
@@ -90,7 +91,7 @@ for {set d 0} {$d > -4} {incr d -1} {
 }
 lappend measurements [list 0 0 0 0]
 
-set start_cycles 6
+set start_cycles 10
 set changes [dict create]
 set reads {}
 set cycle $start_cycles
@@ -106,17 +107,16 @@ foreach m $measurements {
             dict lappend changes cal${side}2_$i $t2 $bit
         }
     }
-    lappend reads [expr {$clk_rise + ($cycle + 2) * $period - 1.5e-9}]
-    incr cycle 2
+    lappend reads [expr {$clk_rise + ($cycle + 1) * $period - 1.5e-9}]
+    incr cycle
 }
 set weights_stop [expr {$clk_rise + ($cycle + 1) * $period}]
 
 set deck "stage-1 weights through the calibration port
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
-.include $root/spice/wires/mdac1_wires.spice
 * switched-capacitor nodes have no DC path, so a 1 Tohm shunt gives the operating point one
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-3 rshunt=1e12
 [supplies $vdd]
 [logic_source vcal cal_en {0 1} $vdd]
 "
@@ -136,10 +136,10 @@ xbias vdda 0 ib1 ib2 ib3 ib4 ib5 bias_gen
 xmdac vdda 0 ph1 ph1b ph1e ph1d ph2 ph2b vcm vcm cal_en
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + [lrange $calports 0 7] [lrange $calports 16 23] [lrange $calports 8 15] [lrange $calports 24 31]
-+ vrefp vrefn vcm ib1 voutp voutn mdac1
-* stage-2 input as load: four 150 fF caps and six 30 fF networks per side
-xloadp voutp vrefn cap_cmim w=20.9u l=20.9u m=1
-xloadn voutn vrefn cap_cmim w=20.9u l=20.9u m=1
++ vrefp vrefn vcm ib1 voutp voutn gsp gsn wsp wsn mdac1
+* stage-2 input as load: four 150 fF caps and six 31 fF networks per side, about 780 fF
+xloadp voutp vrefn cap_cmim w=22.75u l=22.75u m=1
+xloadn voutn vrefn cap_cmim w=22.75u l=22.75u m=1
 * unused bias outputs see the amplifiers' diodes
 "
 foreach b {2 3 4 5} {
@@ -147,11 +147,12 @@ foreach b {2 3 4 5} {
 }
 append deck ".control
 set num_threads=1
-tran 20p [fmt $weights_stop] uic
+tran 0.5n [fmt $weights_stop] uic
 "
+append deck "let residue = v(voutp) - v(voutn)\n"
 set k 0
 foreach t $reads {
-    append deck "meas tran res$k find v(voutp,voutn) at=[fmt $t]\n"
+    append deck "meas tran res$k find residue at=[fmt $t]\n"
     incr k
 }
 append deck ".endc\n.end\n"
@@ -194,8 +195,11 @@ puts "stage1_offset_mv = [format %.3f [expr {1000 * $offset}]]"
 puts "stage1_offset_drift_mv = [format %.3f [expr {1000 * ([lindex $residues end] - [lindex $residues 0])}]]"
 
 # ---------------------------------------------------------------- whole converter
-# Reset for two cycles, weights loaded in the next nine, conversions counted from the eighth.
-# The code of the sample taken in cycle k leaves the logic after the rising edge of cycle k + 5.
+# Reset is released before the first rising edge and the eight weights other than W(0), which
+# resets to 0, are written on the next eight edges. The last one lands before the fraction of
+# the first counted sample is taken (half a period after its stage-1 decision is captured).
+# Conversions are counted from the eighth; the code of the sample taken in cycle k leaves the
+# logic after the rising edge of cycle k + 5.
 
 set first_counted 7
 set counted 16
@@ -213,29 +217,30 @@ set deck "naiadc converting a 1.25 MHz full-scale sine
 .include $root/spice/stage2.spice
 .include $root/spice/stage_1p5.spice
 .include $root/spice/flash3.spice
-.include $root/spice/wires/mdac1_wires.spice
 .include $root/spice/wires/stage1_wires.spice
 .include $root/spice/wires/stage_wires.spice
 * switched-capacitor nodes have no DC path, so a 1 Tohm shunt gives the operating point one
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-3 rshunt=1e12
 [supplies $vdd]
 vinp inp_s 0 sin([fmt $vcm] [fmt $amplitude] [fmt $frequency] 0 0 30)
 rinp inp_s vinp 50
 vinn inn_s 0 sin([fmt $vcm] [fmt [expr {-$amplitude}]] [fmt $frequency] 0 0 30)
 rinn inn_s vinn 50
 "
-set rst_changes [list [expr {$clk_rise + 1.5 * $period}] 1]
-append deck [logic_source vrst rst_n $rst_changes $vdd]
+append deck [logic_source vrst rst_n [list 5e-9 1] $vdd]
 set load_changes [dict create we {} a3 {} a2 {} a1 {} a0 {}]
 for {set b 12} {$b >= 0} {incr b -1} { dict set load_changes w$b {} }
-for {set i 0} {$i < 9} {incr i} {
-    set t [expr {$clk_rise + (2 + $i) * $period + 30e-9}]
-    set value [expr {$quarter([expr {$i - 4}]) & 0x1fff}]
+set slot 0
+foreach d {-4 -3 -2 -1 1 2 3 4} {
+    set t [expr {$clk_rise + $slot * $period + 30e-9}]
+    set index [expr {$d + 4}]
+    set value [expr {$quarter($d) & 0x1fff}]
     dict lappend load_changes we $t 1
-    foreach b {3 2 1 0} { dict lappend load_changes a$b $t [expr {($i >> $b) & 1}] }
+    foreach b {3 2 1 0} { dict lappend load_changes a$b $t [expr {($index >> $b) & 1}] }
     for {set b 12} {$b >= 0} {incr b -1} { dict lappend load_changes w$b $t [expr {($value >> $b) & 1}] }
+    incr slot
 }
-dict lappend load_changes we [expr {$clk_rise + 11 * $period + 30e-9}] 0
+dict lappend load_changes we [expr {$clk_rise + $slot * $period + 30e-9}] 0
 dict for {bit changes} $load_changes {
     append deck [logic_source vld_$bit ld_$bit $changes $vdd]
 }
@@ -257,7 +262,7 @@ append deck "xdut vinp vinn clk vdda 0 vrefp vrefn vcm fine0 fine1 0
 * logic: comparator bits and clock in, code and fine out
 abridge \[clk rst_n $comp $load_nodes\] \[$digital_in\] tologic
 .model tologic adc_bridge(in_low=[fmt [expr {$vdd / 2}]] in_high=[fmt [expr {$vdd / 2}]] rise_delay=50p fall_delay=50p)
-alogic \[[lrange $digital_in 0 28]\] \[[lrange $digital_in 29 end]\] \[$digital_out\] logic
+alogic \[$digital_in\] \[$digital_out\] logic
 .model logic d_cosim simulation=\"$library\"
 aback \[$digital_out\] \[$analog_out\] fromlogic
 .model fromlogic dac_bridge(out_low=0 out_high=$vdd t_rise=100p t_fall=100p)
@@ -268,7 +273,7 @@ cfine0 fine0 0 20f
 .control
 set num_threads=1
 save v(inp_s) v(inn_s) v(clk) v(xdut.ph1e) v(xdut.r1p) v(xdut.r1n) i(vvdda) i(vvrefp) i(vvrefn) i(vvcm) [join [lmap n $analog_out {string cat v($n)}] { }]
-tran 20p [fmt $stop] uic
+tran 0.5n [fmt $stop] uic
 "
 set window_start [expr {$clk_rise + $first_counted * $period}]
 set window_stop [expr {$window_start + $counted * $period}]

@@ -3,8 +3,8 @@
 .subckt flash3 vdda vss phe phd stb vinp vinn vrefp vrefn fine0 fine1 f0 f1 f2 f3 f4 f5 f6
 
 * the flash has no MDAC, so its driver's main switch is a minimum dummy with in and out joined
-xnetbp vdda vss phd vdda vinp vinp gnetp wnetp bootstrap_switch w=3u wslave=42u
-xnetbn vdda vss phd vdda vinn vinn gnetn wnetn bootstrap_switch w=3u wslave=42u
+xnetbp vdda vss phd vdda vinp vinp gnetp wnetp bootstrap_switch w=3u wslave=24u
+xnetbn vdda vss phd vdda vinn vinn gnetn wnetn bootstrap_switch w=3u wslave=24u
 
 * The -3/4 threshold has no fine shift: with sixteen units a side its steered units would
 * leave one fixed group empty. Stage 5 keeps the flash input within +-Vref/2 but for errors,

@@ -34,10 +34,10 @@ xseln5 vdda vss cal_en cal_enb ph1d ph1db cn5 caln1_5 caln2_5 tn5 tn5b sel_mux
 xseln6 vdda vss cal_en cal_enb ph1d ph1db cn6 caln1_6 caln2_6 tn6 tn6b sel_mux
 xseln7 vdda vss cal_en cal_enb ph1d ph1db cn7 caln1_7 caln2_7 tn7 tn7b sel_mux
 
-* input sampling, 12u main switch for C1, a 6u slave for each 125 fF half, and 32u of
+* input sampling, 12u main switch for C1, a 6u slave for each 125 fF half, and 16u of
 * network slaves in stage1 on gsp and gsn
-xbootp vdda vss ph1d cal_enb vinp c1p gsp wsp bootstrap_switch w=12u wslave=68u
-xbootn vdda vss ph1d cal_enb vinn c1n gsn wsn bootstrap_switch w=12u wslave=68u
+xbootp vdda vss ph1d cal_enb vinp c1p gsp wsp bootstrap_switch w=12u wslave=52u
+xbootn vdda vss ph1d cal_enb vinn c1n gsn wsn bootstrap_switch w=12u wslave=52u
 xslp2a c2pa gsp vinp wsp sg13_lv_nmos w=6u l=0.13u ng=2
 xslp2b c2pb gsp vinp wsp sg13_lv_nmos w=6u l=0.13u ng=2
 xslp3a c3pa gsp vinp wsp sg13_lv_nmos w=6u l=0.13u ng=2

@@ -7,9 +7,9 @@
 + voutp voutn b0 b1 b2 b3 b4 b5
 
 * sampling, opened by phsd just after phse: 8u main switch for C1 (150 fF), 4u slaves for
-* the 75 fF halves, 24u of network slaves
-xbootp vdda vss phsd vdda vinp c1p gsp wsp bootstrap_switch w=8u wslave=48u
-xbootn vdda vss phsd vdda vinn c1n gsn wsn bootstrap_switch w=8u wslave=48u
+* the 75 fF halves, 12u of network slaves
+xbootp vdda vss phsd vdda vinp c1p gsp wsp bootstrap_switch w=8u wslave=36u
+xbootn vdda vss phsd vdda vinn c1n gsn wsn bootstrap_switch w=8u wslave=36u
 xslp2a c2pa gsp vinp wsp sg13_lv_nmos w=4u l=0.13u ng=2
 xslp2b c2pb gsp vinp wsp sg13_lv_nmos w=4u l=0.13u ng=2
 xslp3a c3pa gsp vinp wsp sg13_lv_nmos w=4u l=0.13u ng=2

@@ -6,8 +6,8 @@
 .subckt stage_1p5 vdda vss phs phsb phse phsd pha phab stb vinp vinn vrefp vrefn vcm ibias
 + voutp voutn b0 b1 unit=5.72u wsw=4u
 
-xbootp vdda vss phsd vdda vinp c1p gsp wsp bootstrap_switch w={wsw} wslave={wsw+8u}
-xbootn vdda vss phsd vdda vinn c1n gsn wsn bootstrap_switch w={wsw} wslave={wsw+8u}
+xbootp vdda vss phsd vdda vinp c1p gsp wsp bootstrap_switch w={wsw} wslave={wsw+4u}
+xbootn vdda vss phsd vdda vinn c1n gsn wsn bootstrap_switch w={wsw} wslave={wsw+4u}
 xslp2a c2pa gsp vinp wsp sg13_lv_nmos w={wsw/2} l=0.13u ng=1
 xslp2b c2pb gsp vinp wsp sg13_lv_nmos w={wsw/2} l=0.13u ng=1
 xsln2a c2na gsn vinn wsn sg13_lv_nmos w={wsw/2} l=0.13u ng=1
