@@ -8,7 +8,7 @@ stage-1 residue settling, driven by its own sub-ADC
 .include $ROOT/spice/wires/stage1_wires.spice
 .include $ROOT/spice/wires/stage_wires.spice
 * switched-capacitor nodes have no DC path, so a 1 Tohm shunt gives the operating point one
-.option method=gear reltol=1e-3 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .param vref={vdd/2}
 .param near={7/8*vref + 0.1m}

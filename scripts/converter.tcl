@@ -116,7 +116,7 @@ set deck "stage-1 weights through the calibration port
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 * switched-capacitor nodes have no DC path, so a 1 Tohm shunt gives the operating point one
-.option method=gear reltol=1e-3 rshunt=1e12
+.option method=gear reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10
 [supplies $vdd]
 [logic_source vcal cal_en {0 1} $vdd]
 "
@@ -220,7 +220,7 @@ set deck "naiadc converting a 1.25 MHz full-scale sine
 .include $root/spice/wires/stage1_wires.spice
 .include $root/spice/wires/stage_wires.spice
 * switched-capacitor nodes have no DC path, so a 1 Tohm shunt gives the operating point one
-.option method=gear reltol=1e-3 rshunt=1e12
+.option method=gear reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10
 [supplies $vdd]
 vinp inp_s 0 sin([fmt $vcm] [fmt $amplitude] [fmt $frequency] 0 0 30)
 rinp inp_s vinp 50
@@ -284,6 +284,7 @@ set cm_time [fmt [expr {$clk_rise + ($first_counted + 1) * $period - 1.5e-9}]]
 append deck "meas tran r1p_first find v(xdut.r1p) at=$cm_time
 meas tran r1n_first find v(xdut.r1n) at=$cm_time
 wrdata $dir/converter.data v(inp_s) v(inn_s) v(clk) v(xdut.ph1e) [join [lmap n [lrange $analog_out 0 12] {string cat v($n)}] { }]
+rusage
 .endc
 .end
 "
@@ -321,3 +322,6 @@ if {[catch {exec python3 $root/scripts/adc_analysis.py error $dir/record.txt --s
 puts $result
 puts "power_mw = [format %.4f [expr {1000 * $power}]]"
 puts "stage1_cm_error_mv = [format %.2f [expr {1000 * ($cm_first - $vcm)}]]"
+if {[regexp -line {^Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
+    puts "converter_cpu_s = [format %.0f $seconds]"
+}

@@ -8,3 +8,9 @@ nanosecond whatever the circuit was doing.
 With `tran 0.5n` the same run took 97 s and the stage-1 residue moved by 0.03 mV (0.19997 V
 against 0.20000 V), well inside a quarter LSB. The settling bench keeps 0.2 ns because it
 resolves a 0.1 % error, and every deck uses reltol = 1e-3 with gear integration.
+
+At ss_cold the weight measurement and the settling bench then stopped with "timestep too
+small" on the supply node. The settling bench went back to reltol = 1e-4, which cured it. The
+converter decks keep reltol = 1e-3 for run time and set vntol = 10 uV and abstol = 0.1 nA,
+with which the ss_cold weight measurement runs through (its offset reading moved by less
+than 0.1 mV).
