@@ -147,7 +147,7 @@ foreach b {2 3 4 5} {
 }
 append deck ".control
 set num_threads=1
-tran 0.5n [fmt $weights_stop] uic
+tran 1n [fmt $weights_stop] uic
 "
 append deck "let residue = v(voutp) - v(voutn)\n"
 set k 0
@@ -273,7 +273,7 @@ cfine0 fine0 0 20f
 .control
 set num_threads=1
 save v(inp_s) v(inn_s) v(clk) v(xdut.ph1e) v(xdut.r1p) v(xdut.r1n) i(vvdda) i(vvrefp) i(vvrefn) i(vvcm) [join [lmap n $analog_out {string cat v($n)}] { }]
-tran 0.5n [fmt $stop] uic
+tran 1n [fmt $stop] uic
 "
 set window_start [expr {$clk_rise + $first_counted * $period}]
 set window_stop [expr {$window_start + $counted * $period}]

@@ -14,3 +14,7 @@ small" on the supply node. The settling bench went back to reltol = 1e-4, which 
 converter decks keep reltol = 1e-3 for run time and set vntol = 10 uV and abstol = 0.1 nA,
 with which the ss_cold weight measurement runs through (its offset reading moved by less
 than 0.1 mV).
+
+The whole converter still took more than an hour of CPU for its 1.46 us record at tt, and the
+four corners run side by side in CI. Its two decks now use `tran 1n`, so the step can grow to
+1 ns while every stage waits for the next clock edge, and the bench may take 115 minutes.

@@ -1,0 +1,87 @@
+# naiadc
+
+naiadc is a 10-bit, 20 MS/s pipelined ADC for the receive channel of a wearable ultrasound
+patch, built in IHP SG13G2 on sg13_lv devices at VDDA = 1.2 V (1.14 to 1.26 V, -20 to 85 C).
+Its front stage is a domain-extended 2.5-bit stage whose nine sub-DAC code weights are
+measured through the back end and loaded into the correction logic.
+
+```
+vinp,vinn -> bootstrap switches -> stage 1 (DE 2.5 b, G = 4, 9 codes) -> stage 2 (2.5 b, G = 4, 7 codes)
+          -> stages 3, 4, 5 (1.5 b, G = 2) -> 3-bit flash (thresholds lowered by fine[1:0])
+27 comparator bits -> naiadc_digital: align, count, add W(d1) -> code[9:0], ovf, unf, valid
+                                       fine[1:0] -> flash
+clk -> clock_gen -> ph1, ph1e, ph1d, ph2, ph2e, ph2d, stb1, stb2      bias_gen -> five 20 uA sinks
+```
+
+Full scale is +-Vref differential with Vref = VREFP - VREFN = VDDA/2. The bench supplies VDDA,
+VREFP = 3/4 VDDA, VREFN = 1/4 VDDA, VCM = VDDA/2 and the clock.
+
+## Results
+
+Every figure is from the schematic: no block is drawn yet, so nothing is extracted, and the
+model does not exist yet. The block figures come from `signoff sim signoff/naiadc.toml BENCH`
+runs of commit 3ee4271 (all four corners unless a corner is named); the converter figures
+come from the clean-clone run of `.ci/run` described below. Limits are the specification's;
+rows marked pending stand in `signoff/pending`.
+
+| Row | Limit | Figure (worst over the corners) | Source, run |
+|---|---|---|---|
+| Code error, 16 conversions of a 1.25 MHz sine, tt | at most 2 LSB | CONV_TT | schematic, converter bench, CI run |
+| Code error, same record, every corner | at most 2 LSB | CONV_ALL | schematic, converter bench, CI run |
+| Power from VDDA and the references, tt | at most 7 mW | POWER_TT | schematic, converter bench, CI run |
+| Stage-1 residue settling, 22 ns after ph2 rises | at most 0.1 % of full scale | 0.018 % (ss_cold) | schematic, mdac1_settle |
+| Stage-1 loop phase margin | at least 60 deg | pending: the bench holds the stage-1 amplifier and its feedback network, not mdac1 (82.3 deg at ff_cold on that replica) | schematic, mdac1_loop |
+| Stage-1 CMFB and booster loops | at least 60 deg | 64.0 deg (ff_cold) | schematic, mdac1_loop |
+| Stage-2 loop, inner loops | at least 60 deg | 81.8 deg, 64.3 deg (ff_cold) | schematic, mdac2_loop |
+| 1.5-bit stage loop, inner loops | at least 60 deg | 77.3 deg (ss_hot), 62.4 deg (ff_cold) | schematic, mdac3_loop |
+| Comparator offset sigma, 30 fixed-seed samples, tt | at most 15 mV | 7.94 mV | schematic, comparator_offset |
+| Bias current after a supply ramp | at least 10 uA | 13.9 uA (ss_cold) | schematic, bias_startup |
+| Bias start-up time | at most 2000 ns | 45 ns (ss_hot) | schematic, bias_startup |
+| Model SNDR, DNL, agreement; logic bench and flow | | pending: model, calibration sequencer and flow not built | |
+| Reset test of the logic (Icarus) | no unknown output | 0 | logic_reset |
+
+The plan's block budgets are held as project rows in the same configuration:
+
+| Row | Limit | Figure | Source, run |
+|---|---|---|---|
+| Stage-1 sampling switch Ron, 0.26 to 0.94 V | below 100 ohm | 72.1 ohm (ss_hot) | schematic, switch_ron |
+| Smallest mid-rail switch (3 um) Ron at VCM | below 1 kohm | 333 ohm (ss_hot); 287 ohm at ss_cold, 1.14 V | schematic, switch_ron |
+| Stage-1 sampling switch Ron at VCM, ss_cold, 1.14 V | | 59.9 ohm | schematic, switch_ron |
+| Switch stress below VDDA + 10 % | margin at least 0 | 34.9 mV (ff_cold) | schematic, switch_stress |
+| Switch junction forward bias | at most 200 mV | 132 mV (ss_cold) | schematic, switch_stress |
+| Phase gap at ss_hot | at least 1.5 ns | 1.87 ns | schematic, clock_gen_timing |
+| Amplification window | at least 22 ns | 22.6 ns (ss_hot) | schematic, clock_gen_timing |
+
+The stage-1 weights measured through the calibration port at tt are -511.79, -383.95,
+-255.96, -127.98, 0, 127.98, 255.95, 383.93 and 511.75 LSB for codes -4 to +4 (converter
+bench at tt, schematic), against 128 LSB per code ideally.
+
+TIMES
+
+## Getting started
+
+Two commands set everything up. `signoff`, the project's sign-off command, must be on the
+path: it is a tool the project needs and does not ship. Only a last line of `SIGNOFF PASS` is
+signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists every xschem leaf, builds the logic for ngspice's d_cosim, and runs the converter at the typical corner, printing its 16 codes |
+| `make check` | the tests (`pytest`), then `signoff run signoff/naiadc.toml`, whole; this is what `.ci/run` calls |
+
+The tools are those of the chip machine: ngspice 45 with the kit's OSDI models, xschem,
+Icarus Verilog, Verilator, Tcl and Python 3 with numpy and pytest. `.ci/run` installs the
+Python packages and checks that the tools are present.
+
+## Tree
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics and symbols |
+| spice/ | mdac1, the stages, the flash and the top; spice/wires/ holds the estimated wire loads |
+| benches/ | one ngspice deck for each bench |
+| rtl/ | naiadc_digital and its d_cosim wrapper |
+| scripts/ | the converter and reset benches (Tcl), the record analysis (Python, numpy), the netlister |
+| signoff/ | the configuration, the locked limits (a copy, never edited) and the pending list |
+| tests/ | pytest tests, digital testbenches, tests/cases/ |
+| doc/ | design review table, failure notes, datasheet |
