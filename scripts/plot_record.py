@@ -36,7 +36,7 @@ def main(argv=None):
     top.plot(index, codes, "o", color="C0", label="code")
     top.set_ylabel("code")
     top.set_ylim(-20, 1043)
-    top.legend(loc="lower left", fontsize=8)
+    top.legend(loc="upper left", fontsize=8)
     if args.title:
         top.set_title(args.title, fontsize=10)
 
@@ -44,8 +44,9 @@ def main(argv=None):
     bottom.plot(index, codes - fit, "o-", color="C1")
     bottom.set_ylabel("code error (LSB)")
     bottom.set_xlabel(f"conversion (largest error {error:.2f} LSB)")
-    bottom.set_ylim(-3, 3)
-    bottom.legend(loc="lower left", fontsize=8)
+    span = max(3.0, float(np.ceil(error)) + 0.5)
+    bottom.set_ylim(-span, span)
+    bottom.legend(loc="upper right", fontsize=8)
 
     figure.tight_layout()
     figure.savefig(args.output, dpi=80)

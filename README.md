@@ -19,10 +19,10 @@ VREFP = 3/4 VDDA, VREFN = 1/4 VDDA, VCM = VDDA/2 and the clock.
 ## Results
 
 Every figure is from the schematic: no block is drawn yet, so nothing is extracted, and the
-model does not exist yet. The block figures come from `signoff sim signoff/naiadc.toml BENCH`
-runs of commit 3ee4271 (all four corners unless a corner is named); the converter figures
-come from the clean-clone run of `.ci/run` described below. Limits are the specification's;
-rows marked pending stand in `signoff/pending`.
+model does not exist yet. All figures come from one run of `.ci/run` on a clean clone of
+commit COMMIT (the whole `signoff run`, four corners unless a corner is named), except the
+weights, which are from the converter bench at tt in that run. Limits are the
+specification's; rows marked pending stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure (worst over the corners) | Source, run |
 |---|---|---|---|
@@ -52,9 +52,8 @@ The plan's block budgets are held as project rows in the same configuration:
 | Phase gap at ss_hot | at least 1.5 ns | 1.87 ns | schematic, clock_gen_timing |
 | Amplification window | at least 22 ns | 22.6 ns (ss_hot) | schematic, clock_gen_timing |
 
-The stage-1 weights measured through the calibration port at tt are -511.79, -383.95,
--255.96, -127.98, 0, 127.98, 255.95, 383.93 and 511.75 LSB for codes -4 to +4 (converter
-bench at tt, schematic), against 128 LSB per code ideally.
+The stage-1 weights measured through the calibration port at tt are WEIGHTS LSB for codes
+-4 to +4, against 128 LSB per code ideally.
 
 TIMES
 

@@ -46,12 +46,21 @@ on d + 1 in ph2, which keeps the residue near Vref/2.
 
 ## Results
 
-The figures come from the benches named in the Run column, on the schematic (no block is
-drawn yet), at the locked corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold
-(1.14 V, -20 C) and ff_cold (1.26 V, -20 C).
+The table of results, with the run that made each figure, is in the README. The corners are
+tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V,
+-20 C). The figure below is the 16-conversion record of the converter bench at tt, on the
+schematic, from the same run, with the best-fit line removed in the lower panel.
 
-RESULTS_TABLE
+![Converter record at tt](record_tt.png)
+
+The record shows the first cut's main fault. Its error follows the slope of the input,
+because the stage-1 summing-node reset switch is too weak and the converter samples about
+1 ns before ph1e falls. The note on the stage-1 sampling delay has the cause and the fix.
 
 ## Known limits of the first cut
 
-OPEN_ITEMS
+Everything that the first cut does not meet yet, from the specification and from the plan's
+block budgets, is listed with its figure in `signoff/pending`. The main ones are the
+converter's code error, the stage-1 loop bench, which holds a replica of mdac1's
+amplification phase rather than mdac1 itself, and the parts not built yet: the mdac1 layout,
+the real-number model, the calibration sequencer and the logic's stock flow.
