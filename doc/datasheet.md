@@ -49,7 +49,8 @@ on d + 1 in ph2, which keeps the residue near Vref/2.
 The table of results, with the run that made each figure, is in the README. The corners are
 tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V,
 -20 C). The figure below is the 16-conversion record of the converter bench at tt, on the
-schematic, from the same run, with the best-fit line removed in the lower panel.
+schematic, from the earlier tt run named in the README, with the best-fit line removed in the
+lower panel. scripts/plot_record.py draws it from the run's record.
 
 ![Converter record at tt](record_tt.png)
 
