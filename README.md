@@ -21,8 +21,7 @@ VREFP = 3/4 VDDA, VREFN = 1/4 VDDA, VCM = VDDA/2 and the clock.
 Every figure is from the schematic: no block is drawn yet, so nothing is extracted, and the
 model does not exist yet. The block figures come from the benches of one run of `.ci/run` on
 a clean clone of commit 5906f51, read from its run logs (four corners unless a corner is
-named). That run's converter benches had not finished when this page was written, so the
-converter figures come from an earlier `signoff sim signoff/naiadc.toml converter --corner tt`
+named). The converter figures at tt (code error, power, weights) come from an earlier `signoff sim signoff/naiadc.toml converter --corner tt`
 run, whose bench was that of commit 8d2fc7c less its later changes (weights written over
 cycles 2 to 10, a 655 fF load in the weight measurement, `tran 0.5n`). Limits are the
 specification's; rows marked pending stand in `signoff/pending` with their reasons.
@@ -30,7 +29,7 @@ specification's; rows marked pending stand in `signoff/pending` with their reaso
 | Row | Limit | Figure (worst over the corners) | Source, run |
 |---|---|---|---|
 | Code error, 16 conversions of a 1.25 MHz sine, tt | at most 2 LSB | 4.05 LSB, pending | schematic, converter bench, earlier tt run |
-| Code error, same record, every corner | at most 2 LSB | pending: at ss_cold the weight measurement stops on the supply node (CI run of 5906f51) | schematic, converter bench |
+| Code error, same record, every corner | at most 2 LSB | tt 4.05, ss_hot 5.46, ff_cold 2.53 LSB; ss_cold not measured (the weight measurement stops on the supply node); pending | schematic, converter bench, CI run of 5906f51 |
 | Power from VDDA and the references, tt | at most 7 mW | 3.57 mW | schematic, converter bench, earlier tt run |
 | Stage-1 residue settling, 22 ns after ph2 rises | at most 0.1 % of full scale | 0.018 % (ss_cold) | schematic, mdac1_settle |
 | Stage-1 loop phase margin | at least 60 deg | pending: the bench holds the stage-1 amplifier and its feedback network, not mdac1 (82.3 deg at ff_cold on that replica) | schematic, mdac1_loop |
@@ -68,11 +67,11 @@ doc/failures/ give the cause and the fix.
 | What | Time | Run |
 |---|---|---|
 | The converter transistor deck at tt (after the weight measurement), `tran 0.5n` | about 70 min of CPU on one core, shared with other runs | earlier tt run |
-| The same deck at `tran 1n` | more than 66 min of CPU at every corner, not finished when this page was written | CI run of 5906f51 |
+| The same deck at `tran 1n` | about 75 min of CPU per corner | CI run of 5906f51 |
 | `.ci/run` up to the converter benches (build, tests, every other bench at four corners, 30 offset samples) | about 12 min on 8 cores | CI run of 5906f51 |
 
-The whole of `.ci/run` is therefore about 90 minutes on 8 cores, set by the converter bench,
-against CI's 120-minute limit. The bench may take 115 minutes.
+The whole of `.ci/run` took 89 minutes on 8 cores (the spec check 5269 s), set by the
+converter bench, against CI's 120-minute limit. The bench may take 115 minutes.
 
 ## Getting started
 
