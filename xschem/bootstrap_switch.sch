@@ -4,20 +4,129 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
-C {ipin.sym} -200 80 0 0 {name=p3 lab=clk}
-C {ipin.sym} -200 120 0 0 {name=p4 lab=en}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=in}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=out}
-C {opin.sym} -200 240 0 0 {name=p7 lab=gate}
-C {opin.sym} -200 280 0 0 {name=p8 lab=well}
-T {Bootstrapped NMOS switch} -200 -700 0 0 0.3 0.3 {}
-T {The bottom plate of Cboost is also the well of the main switch and of every slave, so the wells follow in while the switch is on} -200 -670 0 0 0.3 0.3 {}
-T {and sit at vss while it is off. A slave drain held at a DAC level then never forward biases its junction.} -200 -640 0 0 0.3 0.3 {}
-T {Mtop and Mdischarge form an inverter supplied by Cboost and driven by gp, so the discharge path never sees more than Cboost's voltage.} -200 -610 0 0 0.3 0.3 {}
-T {At turn-off gp rises as the wells start to fall. Low inputs turn Mtop off at once, and at high inputs the gate follows the wells down.} -200 -580 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mmain
+T {Bootstrapped NMOS switch} -720 -960 0 0 0.35 0.35 {}
+T {The bottom plate of Cboost is also the well of the main switch and of every slave, so the wells follow in while the switch is on} -720 -910 0 0 0.2 0.2 {}
+T {and sit at vss while it is off. A slave drain held at a DAC level then never forward biases its junction.} -720 -885 0 0 0.2 0.2 {}
+T {Mtop and Mdischarge form an inverter supplied by Cboost and driven by gp, so the discharge path never sees more than Cboost's voltage.} -720 -860 0 0 0.2 0.2 {}
+T {At turn-off gp rises as the wells start to fall. Low inputs turn Mtop off at once, and at high inputs the gate follows the wells down.} -720 -835 0 0 0.2 0.2 {}
+N -720 -700 -600 -700 {lab=vdda}
+N -600 -700 -320 -700 {lab=vdda}
+N -320 -700 320 -700 {lab=vdda}
+N -600 -700 -600 -650 {lab=vdda}
+N -320 -700 -320 -650 {lab=vdda}
+N 320 -700 320 -670 {lab=vdda}
+N -600 -620 -600 -650 {lab=vdda}
+N -320 -620 -320 -650 {lab=vdda}
+N 520 -390 520 -420 {lab=vdda}
+N 520 -420 540 -420 {lab=vdda}
+N 760 -390 760 -420 {lab=vdda}
+N 760 -420 780 -420 {lab=vdda}
+N 520 -360 520 -390 {lab=vdda}
+N 760 -360 760 -390 {lab=vdda}
+N -720 -20 -600 -20 {lab=vss}
+N -600 -20 -480 -20 {lab=vss}
+N -480 -20 0 -20 {lab=vss}
+N -600 -310 -600 -20 {lab=vss}
+N -480 -310 -480 -20 {lab=vss}
+N 0 -60 0 -20 {lab=vss}
+N -600 -340 -600 -310 {lab=vss}
+N 0 -90 0 -60 {lab=vss}
+N -600 -460 -520 -460 {lab=vss}
+N -600 -590 -600 -540 {lab=nclk}
+N -320 -590 -320 -540 {lab=nclk}
+N -600 -540 -320 -540 {lab=nclk}
+N -600 -540 -600 -490 {lab=nclk}
+N -320 -540 -200 -540 {lab=nclk}
+N -200 -540 -200 -90 {lab=nclk}
+N -200 -90 -40 -90 {lab=nclk}
+N 540 -240 560 -240 {lab=nclk}
+N -600 -430 -600 -400 {lab=stack}
+N -600 -400 -600 -370 {lab=stack}
+N -600 -400 -480 -400 {lab=stack}
+N -480 -400 -480 -370 {lab=stack}
+N -680 -620 -640 -620 {lab=clk}
+N -680 -460 -640 -460 {lab=clk}
+N 460 -360 480 -360 {lab=clk}
+N -400 -620 -360 -620 {lab=en}
+N -680 -340 -640 -340 {lab=en}
+N 700 -360 720 -360 {lab=en}
+N 320 -610 320 -580 {lab=boost}
+N 320 -580 320 -550 {lab=boost}
+N 0 -580 320 -580 {lab=boost}
+N 0 -580 0 -550 {lab=boost}
+N 320 -640 320 -610 {lab=boost}
+N 320 -520 320 -550 {lab=boost}
+N 320 -490 320 -460 {lab=gate}
+N 320 -460 320 -430 {lab=gate}
+N 320 -460 440 -460 {lab=gate}
+N 360 -640 440 -640 {lab=gate}
+N 440 -640 440 -460 {lab=gate}
+N 440 -460 980 -460 {lab=gate}
+N 980 -460 1040 -460 {lab=gate}
+N 1040 -460 1220 -460 {lab=gate}
+N 1220 -460 1460 -460 {lab=gate}
+N 940 -240 980 -240 {lab=gate}
+N 980 -240 980 -460 {lab=gate}
+N 1080 -240 1040 -240 {lab=gate}
+N 1040 -240 1040 -460 {lab=gate}
+N 1220 -460 1220 -360 {lab=gate}
+N 1220 -360 1280 -360 {lab=gate}
+N 360 -520 400 -520 {lab=gp}
+N 360 -400 400 -400 {lab=gp}
+N 400 -520 400 -400 {lab=gp}
+N 400 -400 400 -300 {lab=gp}
+N 400 -300 520 -300 {lab=gp}
+N 520 -300 600 -300 {lab=gp}
+N 600 -300 760 -300 {lab=gp}
+N 760 -300 900 -300 {lab=gp}
+N 520 -330 520 -300 {lab=gp}
+N 760 -330 760 -300 {lab=gp}
+N 600 -300 600 -270 {lab=gp}
+N 900 -300 900 -270 {lab=gp}
+N 600 -240 600 -270 {lab=gp}
+N 0 -490 0 -150 {lab=well}
+N 0 -150 0 -120 {lab=well}
+N 0 -150 320 -150 {lab=well}
+N 320 -150 600 -150 {lab=well}
+N 600 -150 900 -150 {lab=well}
+N 900 -150 1120 -150 {lab=well}
+N 1120 -150 1460 -150 {lab=well}
+N 320 -370 320 -150 {lab=well}
+N 600 -210 600 -150 {lab=well}
+N 900 -210 900 -150 {lab=well}
+N 1120 -210 1120 -150 {lab=well}
+N 320 -400 320 -370 {lab=well}
+N 900 -240 900 -210 {lab=well}
+N 1120 -240 1120 -210 {lab=well}
+N 1320 -360 1400 -360 {lab=well}
+N 1120 -270 1120 -300 {lab=in}
+N 1120 -300 1320 -300 {lab=in}
+N 1320 -300 1320 -330 {lab=in}
+N 1320 -300 1460 -300 {lab=in}
+N 1320 -390 1320 -420 {lab=out}
+N 1320 -420 1460 -420 {lab=out}
+C {iopin.sym} -720 -700 0 1 {name=p1 lab=vdda}
+C {iopin.sym} -720 -20 0 1 {name=p2 lab=vss}
+C {ipin.sym} -680 -620 0 0 {name=p3 lab=clk}
+C {ipin.sym} -400 -620 0 0 {name=p4 lab=en}
+C {iopin.sym} 1460 -300 0 0 {name=p5 lab=in}
+C {iopin.sym} 1460 -420 0 0 {name=p6 lab=out}
+C {opin.sym} 1460 -460 0 0 {name=p7 lab=gate}
+C {opin.sym} 1460 -150 0 0 {name=p8 lab=well}
+C {lab_pin.sym} -680 -460 0 0 {name=l1 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 460 -360 0 0 {name=l2 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -680 -340 0 0 {name=l3 sig_type=std_logic lab=en}
+C {lab_pin.sym} 700 -360 0 0 {name=l4 sig_type=std_logic lab=en}
+C {lab_pin.sym} 540 -240 0 0 {name=l5 sig_type=std_logic lab=nclk}
+C {lab_pin.sym} 540 -420 0 1 {name=l6 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 780 -420 0 1 {name=l7 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -520 -460 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 -360 0 1 {name=l9 sig_type=std_logic lab=well}
+C {lab_wire.sym} -240 -540 0 0 {name=l10 sig_type=std_logic lab=nclk}
+C {lab_wire.sym} -540 -400 0 0 {name=l11 sig_type=std_logic lab=stack}
+C {lab_wire.sym} 160 -580 0 0 {name=l12 sig_type=std_logic lab=boost}
+C {lab_wire.sym} 840 -300 0 0 {name=l13 sig_type=std_logic lab=gp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -360 0 0 {name=Mmain
 l=0.13u
 w='w'
 ng=2
@@ -25,12 +134,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=out}
-C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=well}
-T {W 12u for 60 ohm, bulk on well, isolated p-well} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Minput
+T {W 12u for 60 ohm, bulk on well,
+isolated p-well} 1330 -285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -240 0 0 {name=Minput
 l=0.13u
 w=3u
 ng=1
@@ -38,12 +144,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=in}
-C {lab_pin.sym} 180 0 0 1 {name=l6 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=well}
-C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=well}
-T {W 3u, also charges the wells, p-well on well} 140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Mbottom
+T {W 3u, also charges the wells,
+p-well on well} 1130 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -90 0 0 {name=Mbottom
 l=0.13u
 w=4u
 ng=1
@@ -51,12 +154,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=well}
-C {lab_pin.sym} 380 0 0 1 {name=l10 sig_type=std_logic lab=nclk}
-C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {W 4u, sets turn-off at high in} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=Mtop
+T {W 4u, sets turn-off at high in} 10 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -520 0 1 {name=Mtop
 l=0.13u
 w=8u
 ng=1
@@ -64,12 +163,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 580 0 0 1 {name=l14 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=boost}
-T {W 8u, gate follows boost, n-well on boost} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=Mcharge
+T {W 8u, gate follows boost,
+n-well on boost} 220 -535 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -640 2 0 {name=Mcharge
 l=0.13u
 w=4u
 ng=1
@@ -77,12 +173,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -30 0 0 {name=l17 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 780 0 0 1 {name=l18 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=boost}
-T {recharges Cboost, n-well on boost} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=Mdischarge
+T {recharges Cboost,
+n-well on boost} 220 -665 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -400 0 1 {name=Mdischarge
 l=0.13u
 w=3u
 ng=1
@@ -90,12 +183,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -30 0 0 {name=l21 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 980 0 0 1 {name=l22 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1020 30 0 0 {name=l23 sig_type=std_logic lab=well}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=well}
-T {gate to bottom plate, p-well on well} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mlink
+T {gate to bottom plate,
+p-well on well} 220 -415 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -240 0 1 {name=Mlink
 l=0.13u
 w=0.5u
 ng=1
@@ -103,12 +193,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -30 0 0 {name=l25 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1180 0 0 1 {name=l26 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1220 30 0 0 {name=l27 sig_type=std_logic lab=well}
-C {lab_pin.sym} 1220 0 0 0 {name=l28 sig_type=std_logic lab=well}
-T {weaker than Mrelease, p-well on well} 1140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mstart
+T {weaker than Mrelease,
+p-well on well} 890 -200 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -240 0 0 {name=Mstart
 l=0.13u
 w=2u
 ng=1
@@ -116,12 +203,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 270 0 0 {name=l29 sig_type=std_logic lab=gp}
-C {lab_pin.sym} -20 300 0 1 {name=l30 sig_type=std_logic lab=nclk}
-C {lab_pin.sym} 20 330 0 0 {name=l31 sig_type=std_logic lab=well}
-C {lab_pin.sym} 20 300 0 0 {name=l32 sig_type=std_logic lab=gp}
-T {n-well on gp, no body effect} -60 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=Mrelease
+T {n-well on gp,
+no body effect} 610 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -360 0 0 {name=Mrelease
 l=0.13u
 w=2u
 ng=1
@@ -129,12 +213,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 270 0 0 {name=l33 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 180 300 0 1 {name=l34 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 220 330 0 0 {name=l35 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 220 300 0 0 {name=l36 sig_type=std_logic lab=vdda}
-T {beats Mlink} 140 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=Mhold
+T {beats Mlink} 530 -322 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -360 0 0 {name=Mhold
 l=0.13u
 w=1u
 ng=1
@@ -142,12 +222,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 270 0 0 {name=l37 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 380 300 0 1 {name=l38 sig_type=std_logic lab=en}
-C {lab_pin.sym} 420 330 0 0 {name=l39 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 420 300 0 0 {name=l40 sig_type=std_logic lab=vdda}
-T {holds gp high while disabled} 340 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=Mnandp1
+T {holds gp high
+while disabled} 850 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 -620 0 0 {name=Mnandp1
 l=0.13u
 w=0.5u
 ng=1
@@ -155,12 +232,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 270 0 0 {name=l41 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 580 300 0 1 {name=l42 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 620 330 0 0 {name=l43 sig_type=std_logic lab=nclk}
-C {lab_pin.sym} 620 300 0 0 {name=l44 sig_type=std_logic lab=vdda}
-T {W 0.5u, light clk load} 540 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=Mnandp2
+T {W 0.5u, light clk load} -590 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -620 0 0 {name=Mnandp2
 l=0.13u
 w=0.5u
 ng=1
@@ -168,12 +241,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 270 0 0 {name=l45 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 780 300 0 1 {name=l46 sig_type=std_logic lab=en}
-C {lab_pin.sym} 820 330 0 0 {name=l47 sig_type=std_logic lab=nclk}
-C {lab_pin.sym} 820 300 0 0 {name=l48 sig_type=std_logic lab=vdda}
-T {clock NAND} 740 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=Mnandn1
+T {clock NAND} -310 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 -460 0 0 {name=Mnandn1
 l=0.13u
 w=1u
 ng=1
@@ -181,12 +250,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 270 0 0 {name=l49 sig_type=std_logic lab=nclk}
-C {lab_pin.sym} 980 300 0 1 {name=l50 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1020 330 0 0 {name=l51 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 1020 300 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {clock NAND} 940 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=Mnandn2
+T {clock NAND} -700 -500 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 -340 0 0 {name=Mnandn2
 l=0.13u
 w=0.5u
 ng=1
@@ -194,28 +259,26 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 270 0 0 {name=l53 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 1180 300 0 1 {name=l54 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1220 330 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 300 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {W 0.5u, little overlap into the stack} 1140 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Cboost
+T {W 0.5u, little overlap
+into the stack} -700 -300 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -520 0 0 {name=Cboost
 model=cap_cmim
 w='sqrt((24e-9*(w+wslave)+300e-15)/1.5e-3)'
 l='sqrt((24e-9*(w+wslave)+300e-15)/1.5e-3)'
 m=1
 spiceprefix=X
+hide_texts=true
 }
-C {lab_pin.sym} 0 570 0 0 {name=l57 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 0 630 0 0 {name=l58 sig_type=std_logic lab=well}
-T {300 fF + 24 fF per um of w + wslave} -60 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=Cstack
+T {Cboost
+300 fF + 24 fF per um
+of w + wslave} -15 -545 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -480 -340 0 0 {name=Cstack
 model=cap_cmim
 w=2.6u
 l=2.6u
 m=1
 spiceprefix=X
+hide_texts=true
 }
-C {lab_pin.sym} 200 570 0 0 {name=l59 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 200 630 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {10 fF, keeps the stack above -0.1 V when en falls} 140 650 0 0 0.2 0.2 {}
+T {Cstack, 10 fF, keeps the stack
+above -0.1 V when en falls} -460 -365 0 0 0.2 0.2 {}
