@@ -68,6 +68,73 @@ proc run_ngspice {deck log} {
     return $text
 }
 
+# ---------------------------------------------------------------- starting state
+# The weight deck starts at the operating point that mdac1 keeps in its amplification phase,
+# which is where it stands with the clock low at t = 0. Its CMFB capacitors, summing nodes
+# and bias lines have no DC path, and from zero volts they took ten conversions to settle.
+# A short deck holds the bias generator and the stage-1 amplifier (OTA, boosters, CMFB) with
+# the summing nodes at VREFN, the outputs at their common mode and the CMFB control where its
+# switched capacitors leave it, through DC-only servos, and the clock generator with its
+# clock low. Its instances and nets carry the weight deck's names, and their voltages are
+# held as .ic while that deck's own operating point is found.
+
+proc amplifier_state {dir vdd} {
+    global env
+    set deck "amplifier operating point
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.option method=gear reltol=1e-4 rshunt=1e12
+vvdda vdda 0 $vdd
+vvrefp vrefp 0 [fmt [expr {0.75 * $vdd}]]
+vvrefn vrefn 0 [fmt [expr {0.25 * $vdd}]]
+vvcm vcm 0 [fmt [expr {0.5 * $vdd}]]
+vclk clk 0 0
+.subckt amplifier vdda vss voutp voutn ibias vcm vrefn ph1 ph1b ph2 ph2b
+xota vdda vss sumn sump voutp voutn ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc vbstn vbstp ota scale=7
+xbnp vdda vss vbstn xp gnp ibias vbnc vbpc booster_n scale=7
+xbnn vdda vss vbstn xn gnn ibias vbnc vbpc booster_n scale=7
+xbpp vdda vss vbstp yp gpp vbn vbnc vbpc booster_p scale=7
+xbpn vdda vss vbstp yn gpn vbn vbnc vbpc booster_p scale=7
+xcmfb vdda vss voutp voutn vcm vbn vcmfb ph1 ph1b ph2 ph2b cmfb scale=7
+lsump sump vrefn 1e12
+lsumn sumn vrefn 1e12
+bcm cm 0 v=(v(voutp) + v(voutn)) / 2
+ldiff voutp cm 1e12
+bservo servo 0 v=v(vbn) + v(cm) - v(vcm)
+lservo servo vcmfb 1e12
+.ends amplifier
+xclock vdda 0 clk ph1 ph1b ph1e ph1d ph2 ph2b ph2e ph2d stb1 stb2 clock_gen
+xbias vdda 0 ib1 ib2 ib3 ib4 ib5 bias_gen
+xmdac vdda 0 voutp voutn ib1 vcm vrefn ph1 ph1b ph2 ph2b amplifier
+"
+    foreach b {2 3 4 5} {
+        append deck "xdiode$b ib$b ib$b vdda vdda sg13_lv_pmos w=2u l=1u\n"
+    }
+    append deck ".control\nop\nprint all\n.endc\n.end\n"
+    set fh [open $dir/state.sp w]
+    puts $fh $deck
+    close $fh
+    set log [run_ngspice $dir/state.sp $dir/state.log]
+
+    # node voltages only: no device-internal nodes, branch currents or servo helpers
+    set lines {}
+    foreach {-> name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $log] {
+        if {[string first # $name] >= 0 || $name in {clk xmdac.cm xmdac.servo}} continue
+        lappend lines ".ic v($name)=[fmt $value]"
+    }
+    if {[llength $lines] < 50 || ![regexp {v\(xmdac\.vcmfb\)} $lines]} {
+        puts stderr "converter: the amplifier operating point was not printed, see $dir/state.log"; exit 1
+    }
+    return "[join $lines \n]\n"
+}
+
+# an initial condition on a missing node is only a warning in ngspice
+proc check_initial_conditions {log deck} {
+    if {[regexp -line {IC on non-existent node.*$} $log line]} {
+        puts stderr "converter: [file tail $deck]: $line"; exit 1
+    }
+}
+
 proc thermometer {code width} {
     set bits {}
     set ones [expr {$code + $width / 2}]
@@ -79,7 +146,7 @@ proc thermometer {code width} {
 # Each measurement takes one conversion and reads the residue at the end of its ph2. Every
 # conversion starts afresh, since C1 samples VCM and the other capacitors their ph1 pattern.
 # The ph1 bits change in mid ph2 and the ph2 bits in mid ph1, so neither changes while mdac1
-# is using it. Ten conversions first let the bias and the common-mode loop settle.
+# is using it. Two conversions from the starting state come first.
 
 set measurements {}
 lappend measurements [list 0 0 0 0]
@@ -91,7 +158,7 @@ for {set d 0} {$d > -4} {incr d -1} {
 }
 lappend measurements [list 0 0 0 0]
 
-set start_cycles 10
+set start_cycles 2
 set changes [dict create]
 set reads {}
 set cycle $start_cycles
@@ -112,9 +179,12 @@ foreach m $measurements {
 }
 set weights_stop [expr {$clk_rise + ($cycle + 1) * $period}]
 
+set start [amplifier_state $dir $vdd]
+
 set deck "stage-1 weights through the calibration port
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
+.include $root/spice/decap.spice
 * switched-capacitor nodes have no DC path, so a 1 Tohm shunt gives the operating point one
 .option method=gear reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10
 [supplies $vdd]
@@ -133,6 +203,7 @@ foreach side {p n} {
 }
 append deck "xclock vdda 0 clk ph1 ph1b ph1e ph1d ph2 ph2b ph2e ph2d stb1 stb2 clock_gen
 xbias vdda 0 ib1 ib2 ib3 ib4 ib5 bias_gen
+xdecap vdda 0 decap
 xmdac vdda 0 ph1 ph1b ph1e ph1d ph2 ph2b vcm vcm cal_en
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + [lrange $calports 0 7] [lrange $calports 16 23] [lrange $calports 8 15] [lrange $calports 24 31]
@@ -140,14 +211,15 @@ xmdac vdda 0 ph1 ph1b ph1e ph1d ph2 ph2b vcm vcm cal_en
 * stage-2 input as load: four 150 fF caps and six 31 fF networks per side, about 780 fF
 xloadp voutp vrefn cap_cmim w=22.75u l=22.75u m=1
 xloadn voutn vrefn cap_cmim w=22.75u l=22.75u m=1
-* unused bias outputs see the amplifiers' diodes
+$start* unused bias outputs see the amplifiers' diodes
 "
 foreach b {2 3 4 5} {
     append deck "xdiode$b ib$b ib$b vdda vdda sg13_lv_pmos w=2u l=1u\n"
 }
 append deck ".control
 set num_threads=1
-tran 1n [fmt $weights_stop] uic
+save v(voutp) v(voutn)
+tran 1n [fmt $weights_stop]
 "
 append deck "let residue = v(voutp) - v(voutn)\n"
 set k 0
@@ -161,6 +233,7 @@ set fh [open $dir/weights.sp w]
 puts $fh $deck
 close $fh
 set log [run_ngspice $dir/weights.sp $dir/weights.log]
+check_initial_conditions $log $dir/weights.sp
 
 set residues {}
 for {set k 0} {$k < [llength $reads]} {incr k} {
@@ -195,11 +268,11 @@ puts "stage1_offset_mv = [format %.3f [expr {1000 * $offset}]]"
 puts "stage1_offset_drift_mv = [format %.3f [expr {1000 * ([lindex $residues end] - [lindex $residues 0])}]]"
 
 # ---------------------------------------------------------------- whole converter
-# Reset is released before the first rising edge and the eight weights other than W(0), which
-# resets to 0, are written on the next eight edges. The last one lands before the fraction of
-# the first counted sample is taken (half a period after its stage-1 decision is captured).
-# Conversions are counted from the eighth; the code of the sample taken in cycle k leaves the
-# logic after the rising edge of cycle k + 5.
+# The eight weights other than W(0), which resets to 0, are written on eight load-clock
+# pulses that reach the logic's clock input in the 10 ns before the converter's first clock
+# edge, so every counted conversion uses them. The record starts from zero volts and is
+# counted from the eighth conversion, once the common-mode loops have settled; the code of
+# the sample taken in cycle k leaves the logic after the rising edge of cycle k + 5.
 
 set first_counted 7
 set counted 16
@@ -208,11 +281,14 @@ set stop [expr {$clk_rise + ($first_counted + $counted + $latency + 1) * $period
 set frequency 1.25e6
 set amplitude [expr {($vref - $lsb) / 2.0}]
 set vcm [expr {$vdd / 2.0}]
+# the first counted conversion falls 187.5 degrees into the sine
+set phase [expr {187.5 - 360.0 * $frequency * $first_counted * $period}]
 
 set deck "naiadc converting a 1.25 MHz full-scale sine
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include $root/spice/naiadc.spice
+.include $root/spice/decap.spice
 .include $root/spice/stage1.spice
 .include $root/spice/stage2.spice
 .include $root/spice/stage_1p5.spice
@@ -222,17 +298,26 @@ set deck "naiadc converting a 1.25 MHz full-scale sine
 * switched-capacitor nodes have no DC path, so a 1 Tohm shunt gives the operating point one
 .option method=gear reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10
 [supplies $vdd]
-vinp inp_s 0 sin([fmt $vcm] [fmt $amplitude] [fmt $frequency] 0 0 30)
+vinp inp_s 0 sin([fmt $vcm] [fmt $amplitude] [fmt $frequency] 0 0 [fmt $phase])
 rinp inp_s vinp 50
-vinn inn_s 0 sin([fmt $vcm] [fmt [expr {-$amplitude}]] [fmt $frequency] 0 0 30)
+vinn inn_s 0 sin([fmt $vcm] [fmt [expr {-$amplitude}]] [fmt $frequency] 0 0 [fmt $phase])
 rinn inn_s vinn 50
 "
-append deck [logic_source vrst rst_n [list 5e-9 1] $vdd]
+append deck [logic_source vrst rst_n [list 1e-9 1] $vdd]
+
+# load clock: rising edges at 2 to 9 ns, data set half a nanosecond before each
+set load_pulses {}
+for {set slot 0} {$slot < 8} {incr slot} {
+    lappend load_pulses [expr {(2 + $slot) * 1e-9}] 1 [expr {(2.4 + $slot) * 1e-9}] 0
+}
+append deck [logic_source vldclk ldclk $load_pulses $vdd]
+append deck "blclk lclk 0 v=v(clk) + v(ldclk)\n"
+
 set load_changes [dict create we {} a3 {} a2 {} a1 {} a0 {}]
 for {set b 12} {$b >= 0} {incr b -1} { dict set load_changes w$b {} }
 set slot 0
 foreach d {-4 -3 -2 -1 1 2 3 4} {
-    set t [expr {$clk_rise + $slot * $period + 30e-9}]
+    set t [expr {(1.5 + $slot) * 1e-9}]
     set index [expr {$d + 4}]
     set value [expr {$quarter($d) & 0x1fff}]
     dict lappend load_changes we $t 1
@@ -240,7 +325,7 @@ foreach d {-4 -3 -2 -1 1 2 3 4} {
     for {set b 12} {$b >= 0} {incr b -1} { dict lappend load_changes w$b $t [expr {($value >> $b) & 1}] }
     incr slot
 }
-dict lappend load_changes we [expr {$clk_rise + $slot * $period + 30e-9}] 0
+dict lappend load_changes we [expr {(1.5 + $slot) * 1e-9}] 0
 dict for {bit changes} $load_changes {
     append deck [logic_source vld_$bit ld_$bit $changes $vdd]
 }
@@ -260,7 +345,7 @@ append deck "xdut vinp vinn clk vdda 0 vrefp vrefn vcm fine0 fine1 0
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19
 + c20 c21 c22 c23 c24 c25 c26 naiadc
 * logic: comparator bits and clock in, code and fine out
-abridge \[clk rst_n $comp $load_nodes\] \[$digital_in\] tologic
+abridge \[lclk rst_n $comp $load_nodes\] \[$digital_in\] tologic
 .model tologic adc_bridge(in_low=[fmt [expr {$vdd / 2}]] in_high=[fmt [expr {$vdd / 2}]] rise_delay=50p fall_delay=50p)
 alogic \[$digital_in\] \[$digital_out\] logic
 .model logic d_cosim simulation=\"$library\"
@@ -272,7 +357,9 @@ cfine1 fine1 0 20f
 cfine0 fine0 0 20f
 .control
 set num_threads=1
-save v(inp_s) v(inn_s) v(clk) v(xdut.ph1e) v(xdut.r1p) v(xdut.r1n) i(vvdda) i(vvrefp) i(vvrefn) i(vvcm) [join [lmap n $analog_out {string cat v($n)}] { }]
+* keep trtol at 7, which the XSPICE devices would lower to 1 for the whole deck
+set xtrtol=7
+save v(inp_s) v(inn_s) v(clk) v(xdut.ph1e) v(xdut.r1p) v(xdut.r1n) v(xdut.r2p) v(xdut.r2n) i(vvdda) i(vvrefp) i(vvrefn) i(vvcm) [join [lmap n $analog_out {string cat v($n)}] { }]
 tran 1n [fmt $stop] uic
 "
 set window_start [expr {$clk_rise + $first_counted * $period}]
@@ -281,6 +368,14 @@ foreach src {vvdda vvrefp vvrefn vvcm} {
     append deck "meas tran i_$src avg i($src) from=[fmt $window_start] to=[fmt $window_stop]\n"
 }
 set cm_time [fmt [expr {$clk_rise + ($first_counted + 1) * $period - 1.5e-9}]]
+
+# residues at the end of each amplification phase: stage 1 in the next ph2, stage 2 in the ph1 after it
+append deck "let residue1 = v(xdut.r1p) - v(xdut.r1n)\nlet residue2 = v(xdut.r2p) - v(xdut.r2n)\n"
+for {set k 0} {$k < $counted} {incr k} {
+    set cycle [expr {$first_counted + $k + 1}]
+    append deck "meas tran res1_$k find residue1 at=[fmt [expr {$clk_rise + $cycle * $period - 1.5e-9}]]\n"
+    append deck "meas tran res2_$k find residue2 at=[fmt [expr {$clk_rise + $cycle * $period + 23.5e-9}]]\n"
+}
 append deck "meas tran r1p_first find v(xdut.r1p) at=$cm_time
 meas tran r1n_first find v(xdut.r1n) at=$cm_time
 wrdata $dir/converter.data v(inp_s) v(inn_s) v(clk) v(xdut.ph1e) [join [lmap n [lrange $analog_out 0 12] {string cat v($n)}] { }]
@@ -309,6 +404,18 @@ foreach side {p n} {
     }
 }
 set cm_first [expr {($r1p + $r1n) / 2.0}]
+
+set fh [open $dir/residues.txt w]
+puts $fh "# index stage1_mv stage2_mv, at the end of each amplification phase"
+for {set k 0} {$k < $counted} {incr k} {
+    foreach stage {1 2} {
+        if {![regexp -line "^res${stage}_$k\\s*=\\s*(\\S+)" $log -> res($stage)]} {
+            puts stderr "converter: stage-$stage residue $k not measured"; exit 1
+        }
+    }
+    puts $fh [format "%d %.3f %.3f" $k [expr {1000 * $res(1)}] [expr {1000 * $res(2)}]]
+}
+close $fh
 
 # record: input at each ph1e fall, code read 12 ns after the rising edge LATENCY cycles on
 if {[catch {exec python3 $root/scripts/converter_record.py $dir/converter.data $dir/record.txt \

@@ -59,9 +59,10 @@ xcaln vdda vss ph1 cal_en vcm c1n gcn wcn bootstrap_switch w=4u wslave=0
 xflipp vdda vss ph2 vdda voutp c1p gfp wfp bootstrap_switch w=12u wslave=0
 xflipn vdda vss ph2 vdda voutn c1n gfn wfn bootstrap_switch w=12u wslave=0
 
-* summing nodes reset to VREFN, the OTA input common mode
-xrstp sump ph1e vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
-xrstn sumn ph1e vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
+* summing nodes reset to VREFN, the OTA input common mode. 48u (about 40 ohm) keeps the top
+* plates within 50 ps of the input on 1.3 pF, so ph1e really sets the sampling instant
+xrstp sump ph1e vrefn vss sg13_lv_nmos w=48u l=0.13u ng=8
+xrstn sumn ph1e vrefn vss sg13_lv_nmos w=48u l=0.13u ng=8
 
 * capacitors: every one is built of 125 fF units, C1 is two of them
 xc1p sump c1p cap_cmim w=9.08u l=9.08u m=2

@@ -14,6 +14,7 @@
 
 xclock vdda vss clk ph1 ph1b ph1e ph1d ph2 ph2b ph2e ph2d stb1 stb2 clock_gen
 xbias vdda vss ib1 ib2 ib3 ib4 ib5 bias_gen
+xdecap vdda vss decap
 
 xstage1 vdda vss ph1 ph1b ph1e ph1d ph2 ph2b stb1 vinp vinn cal_en
 + calp1_0 calp1_1 calp1_2 calp1_3 calp1_4 calp1_5 calp1_6 calp1_7
