@@ -1,102 +1,111 @@
-MDAC1 amplifier loop stability, amplification phase
+MDAC1 loop stability, amplification phase
+.include $ROOT/spice/stage2.spice
+.include $ROOT/spice/wires/stage_wires.spice
+* The switch drivers' stacked NMOS float at DC when both inputs are low, so a 1 Tohm shunt
+* gives them a DC path, and noopiter skips a plain Newton start that never converges here.
+.option method=gear reltol=1e-4 rshunt=1e12 noopiter keepopinfo
 
-.param vdda={vdd} vrefp={0.75*vdd} vrefn={0.25*vdd} vcm={0.5*vdd}
-.option method=gear reltol=1e-4
+* supplies and references
+vvdda vdda_s 0 {vdd}
+rvdda vdda_s vdda 0.5
+vvrefp vrefp_s 0 {0.75*vdd}
+rvrefp vrefp_s vrefp 10
+vvrefn vrefn_s 0 {0.25*vdd}
+rvrefn vrefn_s vrefn 10
+vvcm vcm_s 0 {0.5*vdd}
+rvcm vcm_s vcm 10
 
-* supplies, references and clocks held in the amplification phase
-vdd vdda 0 {vdda}
-vvrefp vrefp_src 0 {vrefp}
-rvrefp vrefp_src vrefp 50
-vvrefn vrefn_src 0 {vrefn}
-rvrefn vrefn_src vrefn 50
-vvcm vcm_src 0 {vcm}
-rvcm vcm_src vcm 50
-vph2 ph2_src 0 {vdda}
-rph2 ph2_src ph2 50
-vph1b ph1b_src 0 {vdda}
-rph1b ph1b_src ph1b 50
-vph1 ph1_src 0 {0}
-rph1 ph1_src ph1 50
-vph2b ph2b_src 0 {0}
-rph2b ph2b_src ph2b 50
-vflip gflip 0 {vcm+vdda}
+* clocks held in ph2, in which stage 2 samples
+vph2 ph2_s 0 {vdd}
+rph2 ph2_s ph2 50
+vph2b ph2b_s 0 0
+rph2b ph2b_s ph2b 50
+vph2e ph2e_s 0 {vdd}
+rph2e ph2e_s ph2e 50
+vph2d ph2d_s 0 {vdd}
+rph2d ph2d_s ph2d 50
+vph1 ph1_s 0 0
+rph1 ph1_s ph1 50
+vph1b ph1b_s 0 {vdd}
+rph1b ph1b_s ph1b 50
+vph1e ph1e_s 0 0
+rph1e ph1e_s ph1e 50
+vph1d ph1d_s 0 0
+rph1d ph1d_s ph1d 50
+vstb2 stb2_s 0 0
+rstb2 stb2_s stb2 50
 
-* bias generator stand-in, 20 uA out of the ibias pin
-ibias ibias 0 20u
+* stage input at VCM
+vinp inp_s 0 {0.5*vdd}
+rinp inp_s vinp 50
+vinn inn_s 0 {0.5*vdd}
+rinn inn_s vinn 50
 
-* amplifier
-xota vdda 0 inp inn oap oan ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc vrefn_b vrefp_b ota scale=7
-xbnp vdda 0 vrefn_b xp gnp_b ibias vbnc vbpc booster_n scale=7
-xbnn vdda 0 vrefn_b xn gnn ibias vbnc vbpc booster_n scale=7
-xbpp vdda 0 vrefp_b yp gpp_b vbn vbnc vbpc booster_p scale=7
-xbpn vdda 0 vrefp_b yn gpn vbn vbnc vbpc booster_p scale=7
-xcmfb vdda 0 outp outn vcm vbn vcmfb ph1 ph1b ph2 ph2b cmfb scale=7
+xbias vdda 0 ib1 ib2 ib3 ib4 ib5 bias_gen
+xd3 ib3 ib3 vdda vdda sg13_lv_pmos w=2u l=1u
+xd4 ib4 ib4 vdda vdda sg13_lv_pmos w=2u l=1u
+xd5 ib5 ib5 vdda vdda sg13_lv_pmos w=2u l=1u
+
+* DAC enabled at code 0 (bits 0 to 3 set on both sides), calibration off
+xdut vdda 0 ph1 ph1b ph1e ph1d ph2 ph2b vinp vinn 0 vdda vdda 0
++ vdda vdda vdda vdda 0 0 0 0 0 vdda vdda vdda vdda vdda 0 0 0 0 0 vdda
++ vrefp vrefn vcm ib1 voutp voutn flipp flipn gsp gsn wsp wsn
++ sump sumn vcmfb gfp gfn gnp gnp_boost gpp gpp_boost mdac1
+
+* stage 2 sampling the residue
+xnext vdda 0 ph2 ph2b ph2e ph2d ph1 ph1b stb2 voutp voutn vrefp vrefn vcm ib2 r2p r2n
++ s0 s1 s2 s3 s4 s5 stage2
 
 * loop probes: output pair (differential and common mode) and one booster of each kind
-vprp outp oap dc 0 ac 0
-vprn outn oan dc 0 ac 0
-iprp 0 outp dc 0 ac 0
-iprn 0 outn dc 0 ac 0
-vprbn gnp gnp_b dc 0 ac 0
+vprp flipp voutp dc 0 ac 0
+vprn flipn voutn dc 0 ac 0
+iprp 0 flipp dc 0 ac 0
+iprn 0 flipn dc 0 ac 0
+vprbn gnp gnp_boost dc 0 ac 0
 iprbn 0 gnp dc 0 ac 0
-vprbp gpp gpp_b dc 0 ac 0
+vprbp gpp gpp_boost dc 0 ac 0
 iprbp 0 gpp dc 0 ac 0
 
-* feedback network: C1 flips to the opposite output, the others sit on the reference lines
-xflipp outp gflip f1p outp sg13_lv_nmos w=10u l=0.13u ng=2
-xc1p inn f1p cap_cmim w=12.910u l=12.910u
-xc2p inn vrefp cap_cmim w=12.910u l=12.910u
-xc3p inn vrefn cap_cmim w=12.910u l=12.910u
-xc4p inn vrefp cap_cmim w=12.910u l=12.910u
-xflipn outn gflip f1n outn sg13_lv_nmos w=10u l=0.13u ng=2
-xc1n inp f1n cap_cmim w=12.910u l=12.910u
-xc2n inp vrefn cap_cmim w=12.910u l=12.910u
-xc3n inp vrefp cap_cmim w=12.910u l=12.910u
-xc4n inp vrefn cap_cmim w=12.910u l=12.910u
+* DC only: summing nodes at their reset level, with C1's feedback closing the differential
+* loop, the CMFB control at its switched-capacitor steady state, bootstrapped gates at VDDA
+* above their input
+bsump sump_hold 0 v = v(vrefn) + (v(flipp) - v(flipn))/8
+lsump sump_hold sump 1e12
+bsumn sumn_hold 0 v = v(vrefn) - (v(flipp) - v(flipn))/8
+lsumn sumn_hold sumn 1e12
+bcmfb cmfb_hold 0 v = v(xdut.vbn) + (v(flipp) + v(flipn))/2 - v(vcm)
+lcmfb cmfb_hold vcmfb 1e12
+bgfp gfp_hold 0 v = v(flipp) + v(vdda)
+lgfp gfp_hold gfp 1e12
+bgfn gfn_hold 0 v = v(flipn) + v(vdda)
+lgfn gfn_hold gfn 1e12
+bgsp gsp_hold 0 v = v(voutp) + v(vdda)
+lgsp gsp_hold xnext.gsp 1e12
+bgsn gsn_hold 0 v = v(voutn) + v(vdda)
+lgsn gsn_hold xnext.gsn 1e12
 
-* next stage sampling caps, comparator networks and wiring
-xcl0p vrefn outp cap_cmim w=10.000u l=10.000u
-xcl1p vrefn outp cap_cmim w=10.000u l=10.000u
-xcl2p vrefn outp cap_cmim w=10.000u l=10.000u
-xcl3p vrefn outp cap_cmim w=10.000u l=10.000u
-xcn0p vrefp outp cap_cmim w=4.472u l=4.472u
-xcn1p vrefp outp cap_cmim w=4.472u l=4.472u
-xcn2p vrefp outp cap_cmim w=4.472u l=4.472u
-xcn3p vrefp outp cap_cmim w=4.472u l=4.472u
-xcn4p vrefp outp cap_cmim w=4.472u l=4.472u
-xcn5p vrefp outp cap_cmim w=4.472u l=4.472u
-cwp outp 0 50f
-xcl0n vrefn outn cap_cmim w=10.000u l=10.000u
-xcl1n vrefn outn cap_cmim w=10.000u l=10.000u
-xcl2n vrefn outn cap_cmim w=10.000u l=10.000u
-xcl3n vrefn outn cap_cmim w=10.000u l=10.000u
-xcn0n vrefp outn cap_cmim w=4.472u l=4.472u
-xcn1n vrefp outn cap_cmim w=4.472u l=4.472u
-xcn2n vrefp outn cap_cmim w=4.472u l=4.472u
-xcn3n vrefp outn cap_cmim w=4.472u l=4.472u
-xcn4n vrefp outn cap_cmim w=4.472u l=4.472u
-xcn5n vrefp outn cap_cmim w=4.472u l=4.472u
-cwn outn 0 50f
-
-* DC only: summing nodes at their reset level, CMFB node at its switched-capacitor steady state
-lsp inp vrefn 1e12
-lsn inn vrefn 1e12
-bsrv srv 0 v = v(vbn) + (v(outp) + v(outn))/2 - v(vcm)
-lsrv srv vcmfb 1e12
+* DC only: stage 2 holds its last residue at VCM and a mid-scale decision while it samples
+lr2p r2p vcm 1e12
+lr2n r2n vcm 1e12
+lcmfb2 xnext.vbn xnext.vcmfb 1e12
+ls0 s0 vdda 1e12
+ls1 s1 vdda 1e12
+ls2 s2 vdda 1e12
+ls3 s3 0 1e12
+ls4 s4 0 1e12
+ls5 s5 0 1e12
 
 .control
-op
-let power = -i(vdd)*v(vdda)*1e3
-print v(oap) v(oan) v(xp) v(yp) v(gnp) v(gpp) v(vcmfb) v(vbn) v(vbnc) v(vbpc) v(vrefn_b) v(vrefp_b)
-echo "power_mw = $&power"
-
 * differential, voltage then current
 alter vprp acmag=0.5
 alter vprn acmag=-0.5
 ac dec 20 100 10g
-let dva = v(oap) - v(oan)
-let dvb = v(outp) - v(outn)
-let dvin = v(inp) - v(inn)
+* keepopinfo leaves the operating point of this sweep in op1
+let cm_error = 1000*((op1.voutp + op1.voutn)/2 - op1.vcm)
+echo "output_cm_error_mv = $&cm_error"
+let dva = v(voutp) - v(voutn)
+let dvb = v(flipp) - v(flipn)
+let dvin = v(sumn) - v(sump)
 alter vprp acmag=0
 alter vprn acmag=0
 alter iprp acmag=0.5
@@ -111,8 +120,8 @@ alter iprn acmag=0
 alter vprp acmag=0.5
 alter vprn acmag=0.5
 ac dec 20 100 10g
-let cva = v(oap) + v(oan)
-let cvb = v(outp) + v(outn)
+let cva = v(voutp) + v(voutn)
+let cvb = v(flipp) + v(flipn)
 alter vprp acmag=0
 alter vprn acmag=0
 alter iprp acmag=0.5
@@ -126,7 +135,7 @@ alter iprn acmag=0
 * NMOS booster, then PMOS booster
 alter vprbn acmag=1
 ac dec 20 100 10g
-let nva = v(gnp_b)
+let nva = v(gnp_boost)
 let nvb = v(gnp)
 alter vprbn acmag=0
 alter iprbn acmag=1
@@ -136,7 +145,7 @@ let ninet = 1 + nia
 alter iprbn acmag=0
 alter vprbp acmag=1
 ac dec 20 100 10g
-let pva = v(gpp_b)
+let pva = v(gpp_boost)
 let pvb = v(gpp)
 alter vprbp acmag=0
 alter iprbp acmag=1
@@ -191,7 +200,14 @@ if pmbp < inner
   let inner = pmbp
 end
 let ugf = fdm/1e6
-echo "phase_margin_deg = $&pm"
+
+* The margin only counts with the outputs at VCM, so it is withheld when they are off by
+* more than 20 mV and the row fails.
+if abs(ac1.cm_error) <= 20
+  echo "phase_margin_deg = $&pm"
+else
+  echo "output common mode off VCM, differential margin $&pm deg not judged"
+end
 echo "inner_pm_deg = $&inner"
 echo "cmfb_pm_deg = $&pmcm"
 echo "booster_n_pm_deg = $&pmbn"

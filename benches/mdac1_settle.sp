@@ -3,6 +3,7 @@ stage-1 residue settling, driven by its own sub-ADC
 * samples 0.1 mV above +7/8 (residue near -Vref/2) and its ph2 is stretched to 200 ns, so
 * the residue 22 ns after ph2 rises is compared with its final value in the same phase.
 .include $ROOT/spice/stage1.spice
+.include $ROOT/spice/mdac1_select.spice
 .include $ROOT/spice/stage2.spice
 .include $ROOT/spice/wires/mdac1_wires.spice
 .include $ROOT/spice/wires/stage1_wires.spice

@@ -4,35 +4,18 @@
 * switch, the six DAC halves and the comparator networks on slaves). ph1e releases the summing
 * nodes first and sets the sampling instant; the driver opens on ph1d, just after it.
 * Amplification: C1 flips to the output, the split C2..C4 halves go to their levels.
-* Calibration: the input switches stay open, C1 samples VCM, and the DAC halves take the
-* ph1 pattern while ph1d is high and the ph2 pattern after it falls.
+* Calibration: the input switches stay open, C1 samples VCM, and mdac1_select hands the DAC
+* halves the ph1 pattern while ph1d is high and the ph2 pattern after it falls.
 
-.subckt mdac1 vdda vss ph1 ph1b ph1e ph1d ph2 ph2b vinp vinn cal_en
-+ cp0 cp1 cp2 cp3 cp4 cp5 cp6 cp7 cn0 cn1 cn2 cn3 cn4 cn5 cn6 cn7
-+ calp1_0 calp1_1 calp1_2 calp1_3 calp1_4 calp1_5 calp1_6 calp1_7
-+ caln1_0 caln1_1 caln1_2 caln1_3 caln1_4 caln1_5 caln1_6 caln1_7
-+ calp2_0 calp2_1 calp2_2 calp2_3 calp2_4 calp2_5 calp2_6 calp2_7
-+ caln2_0 caln2_1 caln2_2 caln2_3 caln2_4 caln2_5 caln2_6 caln2_7
-+ vrefp vrefn vcm ibias voutp voutn gsp gsn wsp wsn
+.subckt mdac1 vdda vss ph1 ph1b ph1e ph1d ph2 ph2b vinp vinn cal_en cal_enb en enb
++ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp0b tp7b tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn0b tn7b
++ vrefp vrefn vcm ibias voutp voutn flipp flipn gsp gsn wsp wsn
++ sump sumn vcmfb gfp gfn gnp gnp_boost gpp gpp_boost
 
-* DAC enable and select muxes
-xcontrol vdda vss ph1 ph2 ph1d cal_en en enb cal_enb ph1db dac_control
-xselp0 vdda vss cal_en cal_enb ph1d ph1db cp0 calp1_0 calp2_0 tp0 tp0b sel_mux
-xselp1 vdda vss cal_en cal_enb ph1d ph1db cp1 calp1_1 calp2_1 tp1 tp1b sel_mux
-xselp2 vdda vss cal_en cal_enb ph1d ph1db cp2 calp1_2 calp2_2 tp2 tp2b sel_mux
-xselp3 vdda vss cal_en cal_enb ph1d ph1db cp3 calp1_3 calp2_3 tp3 tp3b sel_mux
-xselp4 vdda vss cal_en cal_enb ph1d ph1db cp4 calp1_4 calp2_4 tp4 tp4b sel_mux
-xselp5 vdda vss cal_en cal_enb ph1d ph1db cp5 calp1_5 calp2_5 tp5 tp5b sel_mux
-xselp6 vdda vss cal_en cal_enb ph1d ph1db cp6 calp1_6 calp2_6 tp6 tp6b sel_mux
-xselp7 vdda vss cal_en cal_enb ph1d ph1db cp7 calp1_7 calp2_7 tp7 tp7b sel_mux
-xseln0 vdda vss cal_en cal_enb ph1d ph1db cn0 caln1_0 caln2_0 tn0 tn0b sel_mux
-xseln1 vdda vss cal_en cal_enb ph1d ph1db cn1 caln1_1 caln2_1 tn1 tn1b sel_mux
-xseln2 vdda vss cal_en cal_enb ph1d ph1db cn2 caln1_2 caln2_2 tn2 tn2b sel_mux
-xseln3 vdda vss cal_en cal_enb ph1d ph1db cn3 caln1_3 caln2_3 tn3 tn3b sel_mux
-xseln4 vdda vss cal_en cal_enb ph1d ph1db cn4 caln1_4 caln2_4 tn4 tn4b sel_mux
-xseln5 vdda vss cal_en cal_enb ph1d ph1db cn5 caln1_5 caln2_5 tn5 tn5b sel_mux
-xseln6 vdda vss cal_en cal_enb ph1d ph1db cn6 caln1_6 caln2_6 tn6 tn6b sel_mux
-xseln7 vdda vss cal_en cal_enb ph1d ph1db cn7 caln1_7 caln2_7 tn7 tn7b sel_mux
+* Three pairs are split here and joined in stage1, so that a loop bench can open them: the
+* OTA outputs (voutp, voutn) from the flip side that feeds C1 and the CMFB (flipp, flipn), and
+* one booster of each kind from the cascode gate it drives. sump, sumn, vcmfb, gfp and gfn
+* have no DC path in ph2 and are brought out for the bench to hold.
 
 * input sampling, 12u main switch for C1, a 6u slave for each 125 fF half, and 16u of
 * network slaves in stage1 on gsp and gsn
@@ -55,9 +38,9 @@ xsln4b c4nb gsn vinn wsn sg13_lv_nmos w=6u l=0.13u ng=2
 xcalp vdda vss ph1 cal_en vcm c1p gcp wcp bootstrap_switch w=4u wslave=0
 xcaln vdda vss ph1 cal_en vcm c1n gcn wcn bootstrap_switch w=4u wslave=0
 
-* flip switches, the OTA output drives the bootstrap
-xflipp vdda vss ph2 vdda voutp c1p gfp wfp bootstrap_switch w=12u wslave=0
-xflipn vdda vss ph2 vdda voutn c1n gfn wfn bootstrap_switch w=12u wslave=0
+* flip switches, the output drives the bootstrap
+xflipp vdda vss ph2 vdda flipp c1p gfp wfp bootstrap_switch w=12u wslave=0
+xflipn vdda vss ph2 vdda flipn c1n gfn wfn bootstrap_switch w=12u wslave=0
 
 * summing nodes reset to VREFN, the OTA input common mode. 48u (about 40 ohm) keeps the top
 * plates within 50 ps of the input on 1.3 pF, so ph1e really sets the sampling instant
@@ -96,11 +79,11 @@ xd4nb vdda vss en enb tn5 vrefp vrefn c4nb dac_half wp=4u wn=2u
 
 * gain-boosted OTA, scale 7; the P summing node drives the inverting input
 xota vdda vss sumn sump voutp voutn ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc vbstn vbstp ota scale=7
-xbnp vdda vss vbstn xp gnp ibias vbnc vbpc booster_n scale=7
+xbnp vdda vss vbstn xp gnp_boost ibias vbnc vbpc booster_n scale=7
 xbnn vdda vss vbstn xn gnn ibias vbnc vbpc booster_n scale=7
-xbpp vdda vss vbstp yp gpp vbn vbnc vbpc booster_p scale=7
+xbpp vdda vss vbstp yp gpp_boost vbn vbnc vbpc booster_p scale=7
 xbpn vdda vss vbstp yn gpn vbn vbnc vbpc booster_p scale=7
-xcmfb vdda vss voutp voutn vcm vbn vcmfb ph1 ph1b ph2 ph2b cmfb scale=7
+xcmfb vdda vss flipp flipn vcm vbn vcmfb ph1 ph1b ph2 ph2b cmfb scale=7
 
 xwires sump sumn voutp voutn c1p c1n vss mdac1_wires
 .ends mdac1

@@ -1,4 +1,4 @@
-* stage1: domain-extended 2.5-bit front stage, mdac1 and its eight comparators
+* stage1: domain-extended 2.5-bit front stage, mdac1 with its DAC select, and eight comparators
 
 * Comparator i has threshold (2i - 7)/8 Vref and drives thermometer bit i. The N side of the
 * DAC runs on the mirrored thermometer, bit i being the complement of bit 7 - i.
@@ -10,13 +10,21 @@
 + caln2_0 caln2_1 caln2_2 caln2_3 caln2_4 caln2_5 caln2_6 caln2_7
 + vrefp vrefn vcm ibias voutp voutn b0 b1 b2 b3 b4 b5 b6 b7
 
-xmdac vdda vss ph1 ph1b ph1e ph1d ph2 ph2b vinp vinn cal_en
+* the DAC drive, comparator bits or calibration patterns
+xselect vdda vss ph1 ph2 ph1d cal_en
 + b0 b1 b2 b3 b4 b5 b6 b7 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0
 + calp1_0 calp1_1 calp1_2 calp1_3 calp1_4 calp1_5 calp1_6 calp1_7
 + caln1_0 caln1_1 caln1_2 caln1_3 caln1_4 caln1_5 caln1_6 caln1_7
 + calp2_0 calp2_1 calp2_2 calp2_3 calp2_4 calp2_5 calp2_6 calp2_7
 + caln2_0 caln2_1 caln2_2 caln2_3 caln2_4 caln2_5 caln2_6 caln2_7
-+ vrefp vrefn vcm ibias voutp voutn gsp gsn wsp wsn mdac1
++ cal_enb en enb tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp0b tp7b
++ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn0b tn7b mdac1_select
+
+* the split pairs of mdac1 are joined here: output and flip side, booster and cascode gate
+xmdac vdda vss ph1 ph1b ph1e ph1d ph2 ph2b vinp vinn cal_en cal_enb en enb
++ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp0b tp7b tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn0b tn7b
++ vrefp vrefn vcm ibias voutp voutn voutp voutn gsp gsn wsp wsn
++ sump sumn vcmfb gfp gfn gnp gnp gpp gpp mdac1
 
 * the networks' input switches hang on mdac1's sampling drivers
 xnet0 vdda vss ph1e ph1d vinp vinn gsp gsn wsp wsn vrefp vrefn np0 nn0 comparator_input k=-7
