@@ -10,12 +10,19 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sym)))
 # every view, then one conversion at the typical corner
 all: convert
 
-views: netlist cosim
+views: netlist cosim build/mdac1/mdac1.spice
 
 netlist: $(LEAVES:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $*
+
+# mdac1 with every subcircuit it instantiates, for its own configuration
+MDAC1_LEAVES := ota booster_n booster_p cmfb bootstrap_switch dac_half dac_half_wide
+
+build/mdac1/mdac1.spice: spice/mdac1.spice spice/wires/mdac1_wires.spice $(MDAC1_LEAVES:%=build/xschem/%.spice)
+	mkdir -p build/mdac1
+	cat $^ > $@
 
 # logic for d_cosim; the library generator names its output after the first .v file
 cosim: build/cosim/naiadc_digital_cosim.so
@@ -35,8 +42,12 @@ convert: views
 test: views
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/; both run even when the first fails
 signoff: views
-	signoff run signoff/naiadc.toml
+	status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 check: test signoff
 

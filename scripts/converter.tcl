@@ -110,19 +110,23 @@ xmdac vdda 0 voutp voutn ib1 vcm vrefn ph1 ph1b ph2 ph2b amplifier
     foreach b {2 3 4 5} {
         append deck "xdiode$b ib$b ib$b vdda vdda sg13_lv_pmos w=2u l=1u\n"
     }
-    append deck ".control\nop\nprint all\n.endc\n.end\n"
+    append deck ".control\nop\nprint all\nrusage\n.endc\n.end\n"
     set fh [open $dir/state.sp w]
     puts $fh $deck
     close $fh
     set log [run_ngspice $dir/state.sp $dir/state.log]
+    global cpu
+    set cpu(state) [cpu_seconds $log $dir/state.sp]
 
     # node voltages only: no device-internal nodes, branch currents or servo helpers
     set lines {}
     foreach {-> name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $log] {
         if {[string first # $name] >= 0 || $name in {clk xmdac.cm xmdac.servo}} continue
+        # these are ports of mdac1, named at the top of the weight deck
+        regsub {^xmdac\.(sump|sumn|vcmfb|gnp|gpp)$} $name {\1} name
         lappend lines ".ic v($name)=[fmt $value]"
     }
-    if {[llength $lines] < 50 || ![regexp {v\(xmdac\.vcmfb\)} $lines]} {
+    if {[llength $lines] < 50 || ![regexp {v\(vcmfb\)} $lines]} {
         puts stderr "converter: the amplifier operating point was not printed, see $dir/state.log"; exit 1
     }
     return "[join $lines \n]\n"
@@ -133,6 +137,14 @@ proc check_initial_conditions {log deck} {
     if {[regexp -line {IC on non-existent node.*$} $log line]} {
         puts stderr "converter: [file tail $deck]: $line"; exit 1
     }
+}
+
+# CPU of one deck, from ngspice's own count
+proc cpu_seconds {log deck} {
+    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
+        puts stderr "converter: [file tail $deck] printed no analysis time"; exit 1
+    }
+    return $seconds
 }
 
 proc thermometer {code width} {
@@ -185,6 +197,7 @@ set deck "stage-1 weights through the calibration port
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include $root/spice/decap.spice
+.include $root/spice/mdac1_select.spice
 * switched-capacitor nodes have no DC path, so a 1 Tohm shunt gives the operating point one
 .option method=gear reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10
 [supplies $vdd]
@@ -204,10 +217,15 @@ foreach side {p n} {
 append deck "xclock vdda 0 clk ph1 ph1b ph1e ph1d ph2 ph2b ph2e ph2d stb1 stb2 clock_gen
 xbias vdda 0 ib1 ib2 ib3 ib4 ib5 bias_gen
 xdecap vdda 0 decap
-xmdac vdda 0 ph1 ph1b ph1e ph1d ph2 ph2b vcm vcm cal_en
+xselect vdda 0 ph1 ph2 ph1d cal_en
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + [lrange $calports 0 7] [lrange $calports 16 23] [lrange $calports 8 15] [lrange $calports 24 31]
-+ vrefp vrefn vcm ib1 voutp voutn gsp gsn wsp wsn mdac1
++ cal_enb en enb tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp0b tp7b
++ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn0b tn7b mdac1_select
+xmdac vdda 0 ph1 ph1b ph1e ph1d ph2 ph2b vcm vcm cal_en cal_enb en enb
++ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp0b tp7b tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn0b tn7b
++ vrefp vrefn vcm ib1 voutp voutn voutp voutn gsp gsn wsp wsn
++ sump sumn vcmfb gfp gfn gnp gnp gpp gpp mdac1
 * stage-2 input as load: four 150 fF caps and six 31 fF networks per side, about 780 fF
 xloadp voutp vrefn cap_cmim w=22.75u l=22.75u m=1
 xloadn voutn vrefn cap_cmim w=22.75u l=22.75u m=1
@@ -227,13 +245,14 @@ foreach t $reads {
     append deck "meas tran res$k find residue at=[fmt $t]\n"
     incr k
 }
-append deck ".endc\n.end\n"
+append deck "rusage\n.endc\n.end\n"
 
 set fh [open $dir/weights.sp w]
 puts $fh $deck
 close $fh
 set log [run_ngspice $dir/weights.sp $dir/weights.log]
 check_initial_conditions $log $dir/weights.sp
+set cpu(weights) [cpu_seconds $log $dir/weights.sp]
 
 set residues {}
 for {set k 0} {$k < [llength $reads]} {incr k} {
@@ -290,6 +309,7 @@ set deck "naiadc converting a 1.25 MHz full-scale sine
 .include $root/spice/naiadc.spice
 .include $root/spice/decap.spice
 .include $root/spice/stage1.spice
+.include $root/spice/mdac1_select.spice
 .include $root/spice/stage2.spice
 .include $root/spice/stage_1p5.spice
 .include $root/spice/flash3.spice
@@ -429,6 +449,8 @@ if {[catch {exec python3 $root/scripts/adc_analysis.py error $dir/record.txt --s
 puts $result
 puts "power_mw = [format %.4f [expr {1000 * $power}]]"
 puts "stage1_cm_error_mv = [format %.2f [expr {1000 * ($cm_first - $vcm)}]]"
-if {[regexp -line {^Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
-    puts "converter_cpu_s = [format %.0f $seconds]"
+set cpu(record) [cpu_seconds $log $dir/converter.sp]
+foreach deck {state weights record} {
+    puts "${deck}_cpu_s = [format %.0f $cpu($deck)]"
 }
+puts "converter_cpu_s = [format %.0f [expr {$cpu(state) + $cpu(weights) + $cpu(record)}]]"
