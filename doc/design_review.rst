@@ -136,3 +136,86 @@ Second review
      - The model must carry fixed-seed capacitor mismatch in every stage at the kit's sigma,
        with a case whose stage-1 error fails DNL uncalibrated and passes calibrated.
      - Model (not built yet).
+
+Review of the first landing
+---------------------------
+
+The first landing was read as a design review (netlists, benches, logic, pending list and
+README, with trial runs of the weight deck and two crossings), and the plan for the next work
+was reviewed again. Findings 21 and 22 bear on the calibration sequencer and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The 2 um stage-1 summing-node reset switch, about 1 kohm on 1.3 pF, makes mdac1 sample
+       the input about 1 ns before ph1e falls. The 1.25 MHz record showed 4.05 LSB of code
+       error at tt, and the same lag is a skew against the comparators, which the budget
+       holds to 125 ps.
+     - high
+     - A 48 um reset switch (8 fingers, about 40 ohm).
+     - ``converter_code_error_typical`` and ``converter_code_error``.
+   * - 15
+     - ``mdac1_loop`` measured a replica of the stage-1 amplifier fed by an ideal 20 uA
+       source, so the row on mdac1 could not be judged on the schematic or extracted.
+     - high
+     - mdac1 brings out its OTA outputs and the flip side of C1 as separate ports, joined in
+       stage1, and the loop bench breaks mdac1's own loop with the real bias generator and the
+       stage-2 load.
+     - ``mdac1_phase_margin``.
+   * - 16
+     - In ph2 the CMFB control node, the summing nodes and the bootstrapped flip gates have no
+       DC path. Held by a 1 Tohm shunt the CMFB node sits at 0 V and the outputs rail, and the
+       flip gate is at most VDDA.
+     - medium
+     - Those nets are ports of mdac1 and labelled on metal. The loop bench holds them at their
+       ph2 states through DC-only servos and checks that the outputs sit at VCM before it
+       reads the margin.
+     - ``mdac1_phase_margin``; the OTA noise run of the model.
+   * - 17
+     - The converter bench costs about 75 minutes of CPU per corner, because any XSPICE device
+       sets trtol to 1 for the whole deck. CI took 89 of its 120 minutes on 8 cores and could
+       not land on 2.
+     - high
+     - ``set xtrtol=7`` in the record deck, and a weight deck that starts from the held
+       operating point of mdac1. Every bench has a CPU budget in the plan.
+     - ``converter_cpu_s`` and the README's table of times.
+   * - 18
+     - Every xschem leaf was a grid of devices tied by labels, four of them written by a script.
+     - medium
+     - mdac1's leaves (ota, booster_n, booster_p, cmfb, bootstrap_switch, dac_half,
+       dac_half_wide) are redrawn as wired schematics and the script is gone. The other leaves
+       follow with the model and the calibration logic.
+     - Reading the schematics; their netlists are unchanged.
+   * - 19
+     - At ss_cold the weight run stopped with "timestep too small" on the supply node.
+     - medium
+     - The supply keeps its 0.5 ohm feed at every corner and VDDA has 94 pF of kit MIM
+       decoupling in the top cell. See the failure note on converter runs stopping on the
+       supply node for what else the stop needed.
+     - ``converter_code_error`` at ss_cold.
+   * - 20
+     - 204 transistors of calibration-select logic sat inside the drawn unit.
+     - low
+     - The selects move to a cell of their own beside mdac1 in stage1.
+     - mdac1 LVS, with the layout.
+   * - 21
+     - The planned logic fault, one output too few discarded after a pattern change, changes
+       no weight, because the sixth output after a change is already clean.
+     - medium
+     - The logic fault will be a slip that the bench can see, such as the offset subtracted
+       once where a step needs it twice.
+     - The calibration sequencer's fault, with the sequencer.
+   * - 22
+     - At the kit's MIM matching the uncalibrated model meets the DNL row for nine seeds in ten,
+       so a failing uncalibrated case would mean choosing a seed.
+     - low
+     - The model bench prints the worst stage-1 step error before and after calibration and
+       runs a case with a known 1 LSB error per step.
+     - The model bench, with the model.

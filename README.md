@@ -82,7 +82,7 @@ signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 | Command | What it does |
 |---|---|
 | `make` | netlists every xschem leaf, builds the logic for ngspice's d_cosim, and runs the converter at the typical corner, printing its 16 codes |
-| `make check` | the tests (`pytest`), then `signoff run signoff/naiadc.toml`, whole; this is what `.ci/run` calls |
+| `make check` | the tests (`pytest`), then `signoff run`, whole, on each configuration in signoff/ (mdac1.toml, naiadc.toml); this is what `.ci/run` calls |
 
 The tools are those of the chip machine: ngspice 45 with the kit's OSDI models, xschem,
 Icarus Verilog, Verilator, Tcl and Python 3 with numpy and pytest. `.ci/run` installs the
@@ -93,10 +93,10 @@ Python packages and checks that the tools are present.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
-| spice/ | mdac1, the stages, the flash and the top; spice/wires/ holds the estimated wire loads |
+| spice/ | mdac1 and its select cell, the stages, the flash, the top and its supply decoupling; spice/wires/ holds the estimated wire loads |
 | benches/ | one ngspice deck for each bench |
 | rtl/ | naiadc_digital and its d_cosim wrapper |
 | scripts/ | the converter and reset benches (Tcl), the record analysis (Python, numpy), the netlister |
-| signoff/ | the configuration, the locked limits (a copy, never edited) and the pending list |
+| signoff/ | the configurations (naiadc of kind models, mdac1 of kind analog), the locked limits (copies, never edited) and the pending list |
 | tests/ | pytest tests, digital testbenches, tests/cases/ |
 | doc/ | design review table, failure notes, datasheet |

@@ -40,8 +40,8 @@ all flash thresholds but the lowest by fine/16 Vref. The code of a sample leaves
 after the fifth rising clock edge that follows its sampling instant.
 
 In calibration the input switches stay open, C1 samples VCM, and the DAC halves follow the ph1
-pattern until ph1d falls and the ph2 pattern after it. mdac1 owns that changeover, so the
-logic only presents both patterns. A half step puts both sides on code d in ph1 and one side
+pattern until ph1d falls and the ph2 pattern after it. The select cell beside mdac1 in stage 1
+(mdac1_select) owns that changeover, so the logic only presents both patterns. A half step puts both sides on code d in ph1 and one side
 on d + 1 in ph2, which keeps the residue near Vref/2.
 
 ## Results
@@ -58,10 +58,10 @@ The record shows the first cut's main fault. Its error follows the slope of the 
 because the stage-1 summing-node reset switch is too weak and the converter samples about
 1 ns before ph1e falls. The note on the stage-1 sampling delay has the cause and the fix.
 
-## Known limits of the first cut
+## Known limits
 
-Everything that the first cut does not meet yet, from the specification and from the plan's
-block budgets, is listed with its figure in `signoff/pending`. The main ones are the
-converter's code error, the stage-1 loop bench, which holds a replica of mdac1's
-amplification phase rather than mdac1 itself, and the parts not built yet: the mdac1 layout,
-the real-number model, the calibration sequencer and the logic's stock flow.
+Everything not met yet, from the specification and from the plan's block budgets, is listed
+with its figure in `signoff/pending`. The main ones are the stage-1 output common mode at the
+cold corners, which keeps the loop bench from judging mdac1's margin there, the CPU of the
+converter bench, and the parts not built yet: the mdac1 layout, the real-number model, the
+calibration sequencer and the logic's stock flow.
