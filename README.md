@@ -18,22 +18,20 @@ VREFP = 3/4 VDDA, VREFN = 1/4 VDDA, VCM = VDDA/2 and the clock.
 
 ## Results
 
-Every figure is from the schematic: no block is drawn yet, so nothing is extracted, and the
-model does not exist yet. The block figures come from the benches of one run of `.ci/run` on
-a clean clone of commit 5906f51, read from its run logs (four corners unless a corner is
-named). The converter figures at tt (code error, power, weights) come from an earlier `signoff sim signoff/naiadc.toml converter --corner tt`
-run, whose bench was that of commit 8d2fc7c less its later changes (weights written over
-cycles 2 to 10, a 655 fF load in the weight measurement, `tran 0.5n`). Limits are the
-specification's; rows marked pending stand in `signoff/pending` with their reasons.
+Every figure is from the schematic: mdac1 is not drawn yet, so nothing is extracted, and the
+model does not exist yet. Figures come from the run logs of one run of `.ci/run` on a clean
+clone of commit acd8458 (four corners unless a corner is named), unless another run is named.
+Limits are the specification's; rows marked pending stand in `signoff/pending` with their
+reasons.
 
-| Row | Limit | Figure (worst over the corners) | Source, run |
+| Row | Limit | Figure | Source, run |
 |---|---|---|---|
-| Code error, 16 conversions of a 1.25 MHz sine, tt | at most 2 LSB | 4.05 LSB, pending | schematic, converter bench, earlier tt run |
-| Code error, same record, every corner | at most 2 LSB | tt 4.05, ss_hot 5.46, ff_cold 2.53 LSB; ss_cold not measured (the weight measurement stops on the supply node); pending | schematic, converter bench, CI run of 5906f51 |
-| Power from VDDA and the references, tt | at most 7 mW | 3.57 mW | schematic, converter bench, earlier tt run |
-| Stage-1 residue settling, 22 ns after ph2 rises | at most 0.1 % of full scale | 0.018 % (ss_cold) | schematic, mdac1_settle |
-| Stage-1 loop phase margin | at least 60 deg | pending: the bench holds the stage-1 amplifier and its feedback network, not mdac1 (82.3 deg at ff_cold on that replica) | schematic, mdac1_loop |
-| Stage-1 CMFB and booster loops | at least 60 deg | 64.0 deg (ff_cold) | schematic, mdac1_loop |
+| Code error, 16 conversions of a 1.25 MHz sine, tt | at most 2 LSB | 0.60 LSB | schematic, converter |
+| Code error, same record, every corner | at most 2 LSB | tt 0.60, ff_cold 1.26 LSB; at ss_hot and ss_cold the record deck stopped at 364 ns; pending | schematic, converter |
+| Power from VDDA and the references, tt | at most 7 mW | 3.58 mW | schematic, converter |
+| Stage-1 residue settling, 22 ns after ph2 rises | at most 0.1 % of full scale | 0.043 % (ss_hot); ss_cold timed out after 30 minutes in this run | schematic, mdac1_settle |
+| Stage-1 loop phase margin, on mdac1 itself | at least 60 deg | 89.1 deg (tt), 90.8 deg (ss_hot); not judged at ss_cold and ff_cold, where the output common mode is -27.7 and -20.1 mV from VCM; pending | schematic, mdac1_loop |
+| Stage-1 CMFB and booster loops | at least 60 deg | 63.1 deg (ff_cold) | schematic, mdac1_loop |
 | Stage-2 loop, inner loops | at least 60 deg | 81.8 deg, 64.3 deg (ff_cold) | schematic, mdac2_loop |
 | 1.5-bit stage loop, inner loops | at least 60 deg | 77.3 deg (ss_hot), 62.4 deg (ff_cold) | schematic, mdac3_loop |
 | Comparator offset sigma, 30 fixed-seed samples, tt | at most 15 mV | 7.94 mV | schematic, comparator_offset |
@@ -54,24 +52,32 @@ The plan's block budgets are held as project rows in the same configuration:
 | Phase gap at ss_hot | at least 1.5 ns | 1.87 ns | schematic, clock_gen_timing |
 | Amplification window | at least 22 ns | 22.6 ns (ss_hot) | schematic, clock_gen_timing |
 
-The stage-1 weights measured through the calibration port at tt are -511.79, -383.95, -255.96, -127.98, 0, 127.98, 255.95, 383.93 and
-511.75 LSB for codes -4 to +4 (earlier tt run), against 128 LSB per code ideally.
-
-The code error follows the slope of the input (doc/record_tt.png, drawn by
-scripts/plot_record.py from that run's record): the converter samples about 1 ns before ph1e
-falls, because the stage-1 summing-node reset switch is too weak. The failure notes under
-doc/failures/ give the cause and the fix.
+The stage-1 weights measured through the calibration port at tt are -510.48, -383.29,
+-255.74, -127.97, 0, 127.98, 255.75, 383.31 and 510.51 LSB for codes -4 to +4, and the
+stage-1 output common mode at the first counted conversion is 1.3 mV from VCM at tt and
+-15.5 mV at ff_cold. doc/record_tt.png, drawn by scripts/plot_record.py from the record of a
+`signoff sim signoff/naiadc.toml converter --corner tt` run of commit a795978 (the same
+circuit, the same 16 codes), shows the codes and their error. The stage-1 summing-node reset
+switch is now 48 um wide. At 2 um it made the converter sample about 1 ns before ph1e fell,
+which gave 4.05 LSB of code error at tt (stage-1 sampling delay note).
 
 ## Run times
 
-| What | Time | Run |
-|---|---|---|
-| The converter transistor deck at tt (after the weight measurement), `tran 0.5n` | about 70 min of CPU on one core, shared with other runs | earlier tt run |
-| The same deck at `tran 1n` | about 75 min of CPU per corner | CI run of 5906f51 |
-| `.ci/run` up to the converter benches (build, tests, every other bench at four corners, 30 offset samples) | about 12 min on 8 cores | CI run of 5906f51 |
+The converter bench prints the CPU of each of its decks from ngspice's own count
+(state_cpu_s, weights_cpu_s, record_cpu_s and their sum, converter_cpu_s). The deck benches
+print none yet. The CI run below shared the machine with other simulations, so its times are
+high.
 
-The whole of `.ci/run` took 89 minutes on 8 cores (the spec check 5269 s), set by the
-converter bench, against CI's 120-minute limit. The bench may take 115 minutes.
+| What | Time | Budget | Run |
+|---|---|---|---|
+| Converter bench, tt: state deck, weight deck, record | 8 + 578 + 2435 = 3021 s of CPU | 1500 s | CI run of acd8458 |
+| Converter bench, ff_cold | 2851 s of CPU | 1500 s | CI run of acd8458 |
+| Spec check of naiadc (all benches, four corners, in parallel) | 3920 s | | CI run of acd8458 |
+| Whole `.ci/run` on 8 cores | about 70 min | 30 min aimed, 120 min limit | CI run of acd8458 |
+
+The converter misses its budget by a factor of two and stands in `signoff/pending`. That CI
+run ended SIGNOFF FAIL for naiadc, because mdac1_settle at ss_cold had not finished after
+30 minutes; the bench now has 60 minutes, which was not yet tried in a whole CI run.
 
 ## Getting started
 
@@ -85,7 +91,8 @@ signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 | `make check` | the tests (`pytest`), then `signoff run`, whole, on each configuration in signoff/ (mdac1.toml, naiadc.toml); this is what `.ci/run` calls |
 
 The tools are those of the chip machine: ngspice 45 with the kit's OSDI models, xschem,
-Icarus Verilog, Verilator, Tcl and Python 3 with numpy and pytest. `.ci/run` installs the
+Icarus Verilog, Verilator, Tcl and Python 3 with numpy and pytest (and matplotlib for the
+datasheet's plot). `.ci/run` installs the
 Python packages and checks that the tools are present.
 
 ## Tree

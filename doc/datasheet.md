@@ -49,14 +49,11 @@ on d + 1 in ph2, which keeps the residue near Vref/2.
 The table of results, with the run that made each figure, is in the README. The corners are
 tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V,
 -20 C). The figure below is the 16-conversion record of the converter bench at tt, on the
-schematic, from the earlier tt run named in the README, with the best-fit line removed in the
-lower panel. scripts/plot_record.py draws it from the run's record.
+schematic, from the run of commit a795978 named in the README, with the best-fit line removed
+in the lower panel. The largest code error is 0.60 LSB. scripts/plot_record.py draws it from
+the run's record.
 
 ![Converter record at tt](record_tt.png)
-
-The record shows the first cut's main fault. Its error follows the slope of the input,
-because the stage-1 summing-node reset switch is too weak and the converter samples about
-1 ns before ph1e falls. The note on the stage-1 sampling delay has the cause and the fix.
 
 ## Known limits
 
