@@ -13,3 +13,9 @@ that load clock; and mdac1's select logic became a cell of its own, with the sam
 "Cause unrecorded" names no node, which points at the event side of the deck (the bridges
 and d_cosim) rather than at a device. The cause is not found yet, so the converter row stands
 in `signoff/pending` with ss_hot and ss_cold not measured on this bench.
+
+Two trials of the ss_hot record deck from that CI run, each to 380 ns: with method=trap it
+stopped earlier, at 139 ns, also with "cause unrecorded"; with a maximum step of 0.5 ns it ran
+through, at 786 s of CPU for the 380 ns on a loaded machine. A smaller maximum step is
+therefore a way through, at a CPU cost that the bench cannot afford as it stands. Trials with
+the load clock removed and with the deck unchanged were stopped before they reached 364 ns.
