@@ -29,7 +29,7 @@ reasons.
 | Code error, 16 conversions of a 1.25 MHz sine, tt | at most 2 LSB | 0.60 LSB | schematic, converter |
 | Code error, same record, every corner | at most 2 LSB | tt 0.60, ff_cold 1.26 LSB; at ss_hot and ss_cold the record deck stopped at 364 ns; pending | schematic, converter |
 | Power from VDDA and the references, tt | at most 7 mW | 3.58 mW | schematic, converter |
-| Stage-1 residue settling, 22 ns after ph2 rises | at most 0.1 % of full scale | 0.043 % (ss_hot); ss_cold timed out after 30 minutes in this run | schematic, mdac1_settle |
+| Stage-1 residue settling, 22 ns after ph2 rises | at most 0.1 % of full scale | 0.062 % (ss_cold, in 1122 s of CPU: `signoff sim` run of bd3e0b1, after the CI run timed out there); 0.043 % at ss_hot | schematic, mdac1_settle |
 | Stage-1 loop phase margin, on mdac1 itself | at least 60 deg | 89.1 deg (tt), 90.8 deg (ss_hot); not judged at ss_cold and ff_cold, where the output common mode is -27.7 and -20.1 mV from VCM; pending | schematic, mdac1_loop |
 | Stage-1 CMFB and booster loops | at least 60 deg | 63.1 deg (ff_cold) | schematic, mdac1_loop |
 | Stage-2 loop, inner loops | at least 60 deg | 81.8 deg, 64.3 deg (ff_cold) | schematic, mdac2_loop |
@@ -77,7 +77,8 @@ high.
 
 The converter misses its budget by a factor of two and stands in `signoff/pending`. That CI
 run ended SIGNOFF FAIL for naiadc, because mdac1_settle at ss_cold had not finished after
-30 minutes; the bench now has 60 minutes, which was not yet tried in a whole CI run.
+30 minutes. The bench now has 60 minutes; alone at ss_cold it took 1122 s of CPU (`signoff
+sim` run of bd3e0b1), but the change was not yet tried in a whole CI run.
 
 ## Getting started
 
