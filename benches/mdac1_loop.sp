@@ -73,7 +73,7 @@ bsump sump_hold 0 v = v(vrefn) + (v(flipp) - v(flipn))/8
 lsump sump_hold sump 1e12
 bsumn sumn_hold 0 v = v(vrefn) - (v(flipp) - v(flipn))/8
 lsumn sumn_hold sumn 1e12
-bcmfb cmfb_hold 0 v = v(xdut.vbn) + (v(flipp) + v(flipn))/2 - v(vcm)
+bcmfb cmfb_hold 0 v = v(xdut.vcmfb_ref) + (v(flipp) + v(flipn))/2 - v(vcm)
 lcmfb cmfb_hold vcmfb 1e12
 bgfp gfp_hold 0 v = v(flipp) + v(vdda)
 lgfp gfp_hold gfp 1e12
@@ -87,7 +87,7 @@ lgsn gsn_hold xnext.gsn 1e12
 * DC only: stage 2 holds its last residue at VCM and a mid-scale decision while it samples
 lr2p r2p vcm 1e12
 lr2n r2n vcm 1e12
-lcmfb2 xnext.vbn xnext.vcmfb 1e12
+lcmfb2 xnext.vcmfb_ref xnext.vcmfb 1e12
 ls0 s0 vdda 1e12
 ls1 s1 vdda 1e12
 ls2 s2 vdda 1e12

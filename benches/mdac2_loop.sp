@@ -25,12 +25,12 @@ vflip gflip 0 {vcm+vdda}
 ibias ibias 0 20u
 
 * amplifier
-xota vdda 0 inp inn oap oan ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc vrefn_b vrefp_b ota scale=3
+xota vdda 0 inp inn oap oan ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc vrefn_b vrefp_b vcmfb_ref ota scale=3
 xbnp vdda 0 vrefn_b xp gnp_b ibias vbnc vbpc booster_n scale=3
 xbnn vdda 0 vrefn_b xn gnn ibias vbnc vbpc booster_n scale=3
 xbpp vdda 0 vrefp_b yp gpp_b vbn vbnc vbpc booster_p scale=3
 xbpn vdda 0 vrefp_b yn gpn vbn vbnc vbpc booster_p scale=3
-xcmfb vdda 0 outp outn vcm vbn vcmfb ph1 ph1b ph2 ph2b cmfb scale=3
+xcmfb vdda 0 outp outn vcm vcmfb_ref vcmfb ph1 ph1b ph2 ph2b cmfb scale=3
 
 * loop probes: output pair (differential and common mode) and one booster of each kind
 vprp outp oap dc 0 ac 0
@@ -69,13 +69,13 @@ cwn outn 0 30f
 * DC only: summing nodes at their reset level, CMFB node at its switched-capacitor steady state
 lsp inp vrefn 1e12
 lsn inn vrefn 1e12
-bsrv srv 0 v = v(vbn) + (v(outp) + v(outn))/2 - v(vcm)
+bsrv srv 0 v = v(vcmfb_ref) + (v(outp) + v(outn))/2 - v(vcm)
 lsrv srv vcmfb 1e12
 
 .control
 op
 let power = -i(vdd)*v(vdda)*1e3
-print v(oap) v(oan) v(xp) v(yp) v(gnp) v(gpp) v(vcmfb) v(vbn) v(vbnc) v(vbpc) v(vrefn_b) v(vrefp_b)
+print v(oap) v(oan) v(xp) v(yp) v(gnp) v(gpp) v(vcmfb) v(vcmfb_ref) v(vbn) v(vbnc) v(vbpc) v(vrefn_b) v(vrefp_b)
 echo "power_mw = $&power"
 
 * differential, voltage then current

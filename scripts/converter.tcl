@@ -90,17 +90,17 @@ vvrefn vrefn 0 [fmt [expr {0.25 * $vdd}]]
 vvcm vcm 0 [fmt [expr {0.5 * $vdd}]]
 vclk clk 0 0
 .subckt amplifier vdda vss voutp voutn ibias vcm vrefn ph1 ph1b ph2 ph2b
-xota vdda vss sumn sump voutp voutn ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc vbstn vbstp ota scale=7
+xota vdda vss sumn sump voutp voutn ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc vbstn vbstp vcmfb_ref ota scale=7
 xbnp vdda vss vbstn xp gnp ibias vbnc vbpc booster_n scale=7
 xbnn vdda vss vbstn xn gnn ibias vbnc vbpc booster_n scale=7
 xbpp vdda vss vbstp yp gpp vbn vbnc vbpc booster_p scale=7
 xbpn vdda vss vbstp yn gpn vbn vbnc vbpc booster_p scale=7
-xcmfb vdda vss voutp voutn vcm vbn vcmfb ph1 ph1b ph2 ph2b cmfb scale=7
+xcmfb vdda vss voutp voutn vcm vcmfb_ref vcmfb ph1 ph1b ph2 ph2b cmfb scale=7
 lsump sump vrefn 1e12
 lsumn sumn vrefn 1e12
 bcm cm 0 v=(v(voutp) + v(voutn)) / 2
 ldiff voutp cm 1e12
-bservo servo 0 v=v(vbn) + v(cm) - v(vcm)
+bservo servo 0 v=v(vcmfb_ref) + v(cm) - v(vcm)
 lservo servo vcmfb 1e12
 .ends amplifier
 xclock vdda 0 clk ph1 ph1b ph1e ph1d ph2 ph2b ph2e ph2d stb1 stb2 clock_gen

@@ -78,12 +78,12 @@ xd4na vdda vss en enb tn2 vrefp vrefn c4na dac_half wp=4u wn=2u
 xd4nb vdda vss en enb tn5 vrefp vrefn c4nb dac_half wp=4u wn=2u
 
 * gain-boosted OTA, scale 7; the P summing node drives the inverting input
-xota vdda vss sumn sump voutp voutn ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc vbstn vbstp ota scale=7
+xota vdda vss sumn sump voutp voutn ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc vbstn vbstp vcmfb_ref ota scale=7
 xbnp vdda vss vbstn xp gnp_boost ibias vbnc vbpc booster_n scale=7
 xbnn vdda vss vbstn xn gnn ibias vbnc vbpc booster_n scale=7
 xbpp vdda vss vbstp yp gpp_boost vbn vbnc vbpc booster_p scale=7
 xbpn vdda vss vbstp yn gpn vbn vbnc vbpc booster_p scale=7
-xcmfb vdda vss flipp flipn vcm vbn vcmfb ph1 ph1b ph2 ph2b cmfb scale=7
+xcmfb vdda vss flipp flipn vcm vcmfb_ref vcmfb ph1 ph1b ph2 ph2b cmfb scale=7
 
 xwires sump sumn voutp voutn c1p c1n vss mdac1_wires
 .ends mdac1

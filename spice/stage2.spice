@@ -59,12 +59,12 @@ xd3nb vdda vss pha phab bb2 vrefp vrefn c3nb dac_half wp=3u wn=1.5u
 xd4na vdda vss pha phab bb4 vrefp vrefn c4na dac_half wp=3u wn=1.5u
 xd4nb vdda vss pha phab bb1 vrefp vrefn c4nb dac_half wp=3u wn=1.5u
 
-xota vdda vss sumn sump voutp voutn ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc vbstn vbstp ota scale=3
+xota vdda vss sumn sump voutp voutn ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc vbstn vbstp vcmfb_ref ota scale=3
 xbnp vdda vss vbstn xp gnp ibias vbnc vbpc booster_n scale=3
 xbnn vdda vss vbstn xn gnn ibias vbnc vbpc booster_n scale=3
 xbpp vdda vss vbstp yp gpp vbn vbnc vbpc booster_p scale=3
 xbpn vdda vss vbstp yn gpn vbn vbnc vbpc booster_p scale=3
-xcmfb vdda vss voutp voutn vcm vbn vcmfb phs phsb pha phab cmfb scale=3
+xcmfb vdda vss voutp voutn vcm vcmfb_ref vcmfb phs phsb pha phab cmfb scale=3
 
 * comparators
 xnet0 vdda vss phse phsd vinp vinn gsp gsn wsp wsn vrefp vrefn np0 nn0 comparator_input k=-5

@@ -31,12 +31,12 @@ xd2pb vdda vss pha phab b1 vrefp vrefn c2pb dac_half wp=2u wn=1u
 xd2na vdda vss pha phab bb1 vrefp vrefn c2na dac_half wp=2u wn=1u
 xd2nb vdda vss pha phab bb0 vrefp vrefn c2nb dac_half wp=2u wn=1u
 
-xota vdda vss sumn sump voutp voutn ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc vbstn vbstp ota scale=1
+xota vdda vss sumn sump voutp voutn ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc vbstn vbstp vcmfb_ref ota scale=1
 xbnp vdda vss vbstn xp gnp ibias vbnc vbpc booster_n scale=1
 xbnn vdda vss vbstn xn gnn ibias vbnc vbpc booster_n scale=1
 xbpp vdda vss vbstp yp gpp vbn vbnc vbpc booster_p scale=1
 xbpn vdda vss vbstp yn gpn vbn vbnc vbpc booster_p scale=1
-xcmfb vdda vss voutp voutn vcm vbn vcmfb phs phsb pha phab cmfb scale=1
+xcmfb vdda vss voutp voutn vcm vcmfb_ref vcmfb phs phsb pha phab cmfb scale=1
 
 xnet0 vdda vss phse phsd vinp vinn gsp gsn wsp wsn vrefp vrefn np0 nn0 comparator_input k=-2
 xnet1 vdda vss phse phsd vinp vinn gsp gsn wsp wsn vrefp vrefn np1 nn1 comparator_input k=2

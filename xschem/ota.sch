@@ -7,6 +7,7 @@ E {}
 T {Fully differential folded-cascode OTA with gain-boosting hooks, and its bias} -3300 -920 0 0 0.35 0.35 {}
 T {bias} -3300 -860 0 0 0.3 0.3 {}
 T {amplifier} -1040 -860 0 0 0.3 0.3 {}
+T {CMFB reference replica} 1440 -860 0 0 0.3 0.3 {}
 N -3300 -800 -3200 -800 {lab=vdda}
 N -3200 -800 -2840 -800 {lab=vdda}
 N -2840 -800 -2480 -800 {lab=vdda}
@@ -16,6 +17,8 @@ N -1760 -800 -1440 -800 {lab=vdda}
 N -1440 -800 -700 -800 {lab=vdda}
 N -700 -800 0 -800 {lab=vdda}
 N 0 -800 700 -800 {lab=vdda}
+N 700 -800 1500 -800 {lab=vdda}
+N 1500 -800 2000 -800 {lab=vdda}
 N -3200 -800 -3200 -770 {lab=vdda}
 N -2840 -800 -2840 -770 {lab=vdda}
 N -2480 -800 -2480 -770 {lab=vdda}
@@ -42,6 +45,8 @@ N -1440 -230 -960 -230 {lab=vss}
 N -960 -230 -700 -230 {lab=vss}
 N -700 -230 700 -230 {lab=vss}
 N 700 -230 960 -230 {lab=vss}
+N 960 -230 2000 -230 {lab=vss}
+N 2000 -230 2300 -230 {lab=vss}
 N -2840 -410 -2840 -230 {lab=vss}
 N -2480 -530 -2480 -230 {lab=vss}
 N -2120 -530 -2120 -230 {lab=vss}
@@ -348,23 +353,23 @@ gm/Id 18, bulk to tail} -150 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 -740 0 0 {name=MPn
 l=0.5u
 w='33.6u*scale'
-ng='3*scale'
+ng='6*scale'
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {W/L 33.6/0.5 x scale, 42 uA,
-covers tail/2 slewing} -860 -760 0 1 0.2 0.2 {}
+T {W/L 33.6/0.5 x scale, 42 uA, covers
+tail/2 slewing, 5.6 um fingers as MPr} -860 -760 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -740 0 1 {name=MPp
 l=0.5u
 w='33.6u*scale'
-ng='3*scale'
+ng='6*scale'
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {W/L 33.6/0.5 x scale, 42 uA,
-covers tail/2 slewing} 860 -760 0 0 0.2 0.2 {}
+T {W/L 33.6/0.5 x scale, 42 uA, covers
+tail/2 slewing, 5.6 um fingers as MPr} 860 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 -620 0 0 {name=MQn
 l=0.3u
 w='36u*scale'
@@ -428,18 +433,168 @@ T {W/L 30.6/1.5 x scale,
 C {sg13g2_pr/sg13_lv_nmos.sym} -980 -320 0 0 {name=MFn
 l=1.5u
 w='6.0u*scale'
-ng='1*scale'
+ng='2*scale'
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {W/L 6/1.5 x scale, 10 uA CMFB part} -940 -275 0 0 0.2 0.2 {}
+T {W/L 6/1.5 x scale, 10 uA CMFB part,
+3 um fingers as MFr} -940 -275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -320 0 1 {name=MFp
 l=1.5u
 w='6.0u*scale'
-ng='1*scale'
+ng='2*scale'
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {W/L 6/1.5 x scale, 10 uA CMFB part} 940 -275 0 1 0.2 0.2 {}
+T {W/L 6/1.5 x scale, 10 uA CMFB part,
+3 um fingers as MFr} 940 -275 0 1 0.2 0.2 {}
+N 1500 -800 1500 -770 {lab=vdda}
+N 1500 -740 1500 -770 {lab=vdda}
+N 1440 -740 1460 -740 {lab=ibias}
+N 1500 -710 1500 -630 {lab=rt}
+N 1500 -600 1500 -630 {lab=rt}
+N 1440 -600 1460 -600 {lab=vss}
+N 1500 -570 1500 -400 {lab=xr}
+N 1500 -400 1900 -400 {lab=xr}
+N 1900 -400 2000 -400 {lab=xr}
+N 2000 -400 2100 -400 {lab=xr}
+N 2100 -400 2300 -400 {lab=xr}
+N 2000 -800 2000 -770 {lab=vdda}
+N 2000 -740 2000 -770 {lab=vdda}
+N 1940 -740 1960 -740 {lab=ibias}
+N 2000 -710 2000 -680 {lab=yr}
+N 1900 -680 2000 -680 {lab=yr}
+N 2000 -680 2100 -680 {lab=yr}
+N 1900 -680 1900 -650 {lab=yr}
+N 2100 -680 2100 -650 {lab=yr}
+N 1900 -620 1960 -620 {lab=vdda}
+N 2100 -620 2040 -620 {lab=vdda}
+N 1840 -620 1860 -620 {lab=gpn}
+N 2140 -620 2160 -620 {lab=gpp}
+N 1900 -590 1900 -540 {lab=vcmfb_ref}
+N 2100 -590 2100 -540 {lab=vcmfb_ref}
+N 1900 -540 2100 -540 {lab=vcmfb_ref}
+N 2100 -540 2440 -540 {lab=vcmfb_ref}
+N 2440 -540 2540 -540 {lab=vcmfb_ref}
+N 2440 -540 2440 -320 {lab=vcmfb_ref}
+N 2340 -320 2440 -320 {lab=vcmfb_ref}
+N 1900 -540 1900 -510 {lab=vcmfb_ref}
+N 2100 -540 2100 -510 {lab=vcmfb_ref}
+N 1900 -480 1960 -480 {lab=vss}
+N 2100 -480 2040 -480 {lab=vss}
+N 1840 -480 1860 -480 {lab=gnn}
+N 2140 -480 2160 -480 {lab=gnp}
+N 1900 -450 1900 -400 {lab=xr}
+N 2100 -450 2100 -400 {lab=xr}
+N 2000 -400 2000 -350 {lab=xr}
+N 2000 -320 2000 -290 {lab=vss}
+N 2000 -290 2000 -230 {lab=vss}
+N 1940 -320 1960 -320 {lab=vbn}
+N 2300 -400 2300 -350 {lab=xr}
+N 2300 -320 2300 -290 {lab=vss}
+N 2300 -290 2300 -230 {lab=vss}
+C {opin.sym} 2540 -540 0 0 {name=p22 lab=vcmfb_ref}
+C {lab_pin.sym} 1440 -740 0 0 {name=l22 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1940 -740 0 0 {name=l23 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1440 -600 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1960 -620 0 1 {name=l25 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2040 -620 0 0 {name=l26 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1840 -620 0 0 {name=l27 sig_type=std_logic lab=gpn}
+C {lab_pin.sym} 2160 -620 0 1 {name=l28 sig_type=std_logic lab=gpp}
+C {lab_pin.sym} 1960 -480 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2040 -480 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 -480 0 0 {name=l31 sig_type=std_logic lab=gnn}
+C {lab_pin.sym} 2160 -480 0 1 {name=l32 sig_type=std_logic lab=gnp}
+C {lab_pin.sym} 1940 -320 0 0 {name=l33 sig_type=std_logic lab=vbn}
+C {lab_wire.sym} 1500 -670 0 0 {name=l34 sig_type=std_logic lab=rt}
+C {lab_wire.sym} 1960 -680 0 0 {name=l35 sig_type=std_logic lab=yr}
+C {lab_wire.sym} 1700 -400 0 0 {name=l36 sig_type=std_logic lab=xr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -740 0 0 {name=MTr
+l=0.5u
+w=10.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {W/L 10.4/0.5, half a tail half,
+narrowed for its drain 0.29 V
+below the core's tail} 1530 -765 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -600 0 0 {name=M1r
+l=0.13u
+w=14u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {W/L 14/0.13, M1 density,
+gate at vss, bulk to source} 1515 -555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -740 0 0 {name=MPr
+l=0.5u
+w=16.8u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {W/L 16.8/0.5, half of MP
+at scale 1, 5.6 um fingers} 2030 -765 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -620 0 0 {name=MQrn
+l=0.3u
+w=9u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -620 0 1 {name=MQrp
+l=0.3u
+w=9u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {W/L 9/0.3 each, MQ density,
+one on each booster output
+so that yr sits at yp, yn} 2190 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -480 0 0 {name=MCrn
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -480 0 1 {name=MCrp
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {W/L 4/0.5 each, MC density,
+holds xr at xp, xn} 2190 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -320 0 0 {name=MSr
+l=1.5u
+w=15.3u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {W/L 15.3/1.5, two MS fingers} 2025 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -320 0 1 {name=MFr
+l=1.5u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {W/L 3/1.5, one MF finger, diode
+through MCr, sets vcmfb_ref} 2330 -300 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -130 80 -130 {}
-L 4 -80 130 80 130 {}
-L 4 -80 -130 -80 130 {}
-L 4 80 -130 80 130 {}
+L 4 -80 150 80 150 {}
+L 4 -80 -130 -80 150 {}
+L 4 80 -130 80 150 {}
 L 4 -100 -110 -80 -110 {}
 B 5 -102.5 -112.5 -97.5 -107.5 {name=vdda dir=inout}
 T {vdda} -75 -116 0 0 0.15 0.15 {}
@@ -74,5 +74,8 @@ T {vrefn} 75 84 0 1 0.15 0.15 {}
 L 4 100 110 80 110 {}
 B 5 97.5 107.5 102.5 112.5 {name=vrefp dir=out}
 T {vrefp} 75 104 0 1 0.15 0.15 {}
-T {@symname} -40 135 0 0 0.2 0.2 {}
+L 4 100 130 80 130 {}
+B 5 97.5 127.5 102.5 132.5 {name=vcmfb_ref dir=out}
+T {vcmfb_ref} 75 124 0 1 0.15 0.15 {}
+T {@symname} -40 155 0 0 0.2 0.2 {}
 T {@name} -40 -150 0 0 0.2 0.2 {}

@@ -30,10 +30,10 @@ reasons.
 | Code error, same record, every corner | at most 2 LSB | tt 0.60, ff_cold 1.26 LSB; at ss_hot and ss_cold the record deck stopped at 364 ns; pending | schematic, converter |
 | Power from VDDA and the references, tt | at most 7 mW | 3.58 mW | schematic, converter |
 | Stage-1 residue settling, 22 ns after ph2 rises | at most 0.1 % of full scale | 0.062 % (ss_cold, in 1122 s of CPU: `signoff sim` run of bd3e0b1, after the CI run timed out there); 0.043 % at ss_hot | schematic, mdac1_settle |
-| Stage-1 loop phase margin, on mdac1 itself | at least 60 deg | 89.1 deg (tt), 90.8 deg (ss_hot); not judged at ss_cold and ff_cold, where the output common mode is -27.7 and -20.1 mV from VCM; pending | schematic, mdac1_loop |
-| Stage-1 CMFB and booster loops | at least 60 deg | 63.1 deg (ff_cold) | schematic, mdac1_loop |
-| Stage-2 loop, inner loops | at least 60 deg | 81.8 deg, 64.3 deg (ff_cold) | schematic, mdac2_loop |
-| 1.5-bit stage loop, inner loops | at least 60 deg | 77.3 deg (ss_hot), 62.4 deg (ff_cold) | schematic, mdac3_loop |
+| Stage-1 loop phase margin, on mdac1 itself | at least 60 deg | 88.0 deg (ff_cold), output common mode within 2.9 mV of VCM at every corner; the row is for the extracted netlist, pending | schematic, mdac1_loop |
+| Stage-1 CMFB and booster loops | at least 60 deg | 63.6 deg (ff_cold) | schematic, mdac1_loop |
+| Stage-2 loop, inner loops | at least 60 deg | 82.5 deg (ff_cold), 65.8 deg (ss_cold) | schematic, mdac2_loop |
+| 1.5-bit stage loop, inner loops | at least 60 deg | 78.9 deg (ss_hot), 67.5 deg (ff_cold) | schematic, mdac3_loop |
 | Comparator offset sigma, 30 fixed-seed samples, tt | at most 15 mV | 7.94 mV | schematic, comparator_offset |
 | Bias current after a supply ramp | at least 10 uA | 13.9 uA (ss_cold) | schematic, bias_startup |
 | Bias start-up time | at most 2000 ns | 45 ns (ss_hot) | schematic, bias_startup |

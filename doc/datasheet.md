@@ -58,7 +58,7 @@ the run's record.
 ## Known limits
 
 Everything not met yet, from the specification and from the plan's block budgets, is listed
-with its figure in `signoff/pending`. The main ones are the stage-1 output common mode at the
-cold corners, which keeps the loop bench from judging mdac1's margin there, the CPU of the
-converter bench, and the parts not built yet: the mdac1 layout, the real-number model, the
+with its figure in `signoff/pending`. The main ones are the CPU of the converter bench, the
+stage-1 output common mode in the converter run (measured before the CMFB reference replica
+and not run again), and the parts not built yet: the mdac1 layout, the real-number model, the
 calibration sequencer and the logic's stock flow.

@@ -10,6 +10,8 @@ Both cascodes run out of drain-source voltage at the ends of the swing. At ss_ho
 
 The first cut put the folding nodes and the PMOS sources about 0.19 V and 0.27 V from the rails and gave 69.7 dB at ss_hot. Shortening the reference resistors (folding nodes near 0.15 V, PMOS sources 0.15 to 0.17 V below VDDA) and widening both cascodes raised it to 79.9 dB.
 
+With the CMFB reference replica in place, the reference levels were swept again in a scratch copy of that bench (ideal 20 uA bias, the four boosters, DC servos on the outputs and on the CMFB node). RREFP from 20 to 28 um and RREFN from 24 to 36 um moved the ss_hot figure only between 78.6 and 80.6 dB, and the replica's 79.9 dB at the present sizes matched the earlier figure. A shorter RREFP gives the PMOS cascode more room but takes it from the PMOS sources, and a longer RREFN does the same between the NMOS sinks and their cascode, so the levels alone cannot reach 85 dB.
+
 ## Still open
 
 The next steps are a lower-density PMOS cascode, a PMOS source reference that tracks the device rather than an rppd drop, and a smaller output common-mode error (see h1_output_common_mode.md).
