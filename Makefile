@@ -2,15 +2,16 @@
 
 export PDK ?= ihp-sg13g2
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sym)))
 
-.PHONY: all views netlist cosim convert test signoff check clean
+.PHONY: all views netlist layout cosim convert test signoff check clean
 
 # every view, then one conversion at the typical corner
 all: convert
 
-views: netlist cosim build/mdac1/mdac1.spice
+views: netlist cosim build/mdac1/mdac1.spice layout
 
 netlist: $(LEAVES:%=build/xschem/%.spice)
 
@@ -20,9 +21,25 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.tcl
 # mdac1 with every subcircuit it instantiates, for its own configuration
 MDAC1_LEAVES := ota booster_n booster_p cmfb bootstrap_switch dac_half dac_half_wide
 
-build/mdac1/mdac1.spice: spice/mdac1.spice spice/wires/mdac1_wires.spice $(MDAC1_LEAVES:%=build/xschem/%.spice)
+build/mdac1/mdac1.spice: spice/mdac1.spice $(MDAC1_LEAVES:%=build/xschem/%.spice)
 	mkdir -p build/mdac1
 	cat $^ > $@
+
+# mdac1 drawn by one Magic script, then the rppd markers that Magic leaves out. Magic exits 0
+# after a failed script, so its log is searched. The environment's PDK may name another kit.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/gds/mdac1.gds
+
+build/gds/mdac1.gds: layout/mdac1.tcl layout/mdac1_amplifiers.tcl layout/mark_resistors.py
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mdac1.tcl < /dev/null > mdac1.log 2>&1
+	! grep -E '^Error|no metal4 track' build/gds/mdac1.log
+	test -s $@
+	$(KLAYOUT_PYTHON) layout/mark_resistors.py $@
+
+doc/mdac1_layout.png: build/gds/mdac1.gds scripts/plot_layout.py
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $< $@
 
 # logic for d_cosim; the library generator names its output after the first .v file
 cosim: build/cosim/naiadc_digital_cosim.so

@@ -46,5 +46,7 @@ echo "start_ns = $&start_ns"
 let supply_current = -i(vsupply)[last]
 let power_uw = (supply_current - 5 * settled) * supply_end * 1e6
 echo "power_uw = $&power_uw"
+* CPU of this deck, from ngspice's own count
+rusage time
 .endc
 .end

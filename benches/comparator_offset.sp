@@ -70,5 +70,7 @@ let overdrive = (vcheck - vfinal)*1000
 echo "offset_mv = $&offset"
 echo "decision_ns = $&decision"
 echo "overdrive_mv = $&overdrive"
+* CPU of this deck, from ngspice's own count
+rusage time
 .endc
 .end

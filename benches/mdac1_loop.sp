@@ -1,6 +1,7 @@
 MDAC1 loop stability, amplification phase
 .include $ROOT/spice/stage2.spice
 .include $ROOT/spice/wires/stage_wires.spice
+.include $ROOT/spice/wires/stage1_wires.spice
 * The switch drivers' stacked NMOS float at DC when both inputs are low, so a 1 Tohm shunt
 * gives them a DC path, and noopiter skips a plain Newton start that never converges here.
 .option method=gear reltol=1e-4 rshunt=1e12 noopiter keepopinfo
@@ -52,7 +53,8 @@ xdut vdda 0 ph1 ph1b ph1e ph1d ph2 ph2b vinp vinn 0 vdda vdda 0
 + vrefp vrefn vcm ib1 voutp voutn flipp flipn gsp gsn wsp wsn
 + sump sumn vcmfb gfp gfn gnp gnp_boost gpp gpp_boost mdac1
 
-* stage 2 sampling the residue
+* wiring from the drawn block to stage 2, then stage 2 sampling the residue
+xwout voutp voutn 0 mdac1_output_wires
 xnext vdda 0 ph2 ph2b ph2e ph2d ph1 ph1b stb2 voutp voutn vrefp vrefn vcm ib2 r2p r2n
 + s0 s1 s2 s3 s4 s5 stage2
 
@@ -215,6 +217,8 @@ echo "booster_p_pm_deg = $&pmbp"
 echo "dc_gain_db = $&gdc"
 echo "loop_gain_db = $&tdc"
 echo "unity_gain_mhz = $&ugf"
+* CPU of this deck, from ngspice's own count
+rusage time
 .endc
 
 .end

@@ -5,7 +5,6 @@ stage-1 residue settling, driven by its own sub-ADC
 .include $ROOT/spice/stage1.spice
 .include $ROOT/spice/mdac1_select.spice
 .include $ROOT/spice/stage2.spice
-.include $ROOT/spice/wires/mdac1_wires.spice
 .include $ROOT/spice/wires/stage1_wires.spice
 .include $ROOT/spice/wires/stage_wires.spice
 * switched-capacitor nodes have no DC path, so a 1 Tohm shunt gives the operating point one
@@ -67,5 +66,7 @@ let error = 100 * abs(early - final) / fullscale
 let residue = 1000 * final
 echo "error_pct_fs = $&error"
 echo "residue_mv = $&residue"
+* CPU of this deck, from ngspice's own count
+rusage time
 .endc
 .end

@@ -183,6 +183,8 @@ echo "booster_p_pm_deg = $&pmbp"
 echo "dc_gain_db = $&gdc"
 echo "loop_gain_db = $&tdc"
 echo "unity_gain_mhz = $&ugf"
+* CPU of this deck, from ngspice's own count
+rusage time
 .endc
 
 .end

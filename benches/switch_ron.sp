@@ -115,5 +115,7 @@ let first = floor(150n / step)
 let supply = -i(vdda)
 let power_uw = mean(supply[first, length(supply) - 1]) * vdd_now * 1e6
 echo "power_uw = $&power_uw"
+* CPU of this deck, from ngspice's own count
+rusage time
 .endc
 .end

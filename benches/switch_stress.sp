@@ -85,5 +85,7 @@ let stress_margin_mv = (stress_limit_v - vecmax(v(sall))) * 1000
 echo "stress_margin_mv = $&stress_margin_mv"
 let forward_bias_mv = vecmax(v(fall)) * 1000
 echo "forward_bias_mv = $&forward_bias_mv"
+* CPU of this deck, from ngspice's own count
+rusage time
 .endc
 .end

@@ -69,33 +69,32 @@ proc run_ngspice {deck log} {
 }
 
 # ---------------------------------------------------------------- starting state
-# The weight deck starts at the operating point that mdac1 keeps in its amplification phase,
-# which is where it stands with the clock low at t = 0. Its CMFB capacitors, summing nodes
-# and bias lines have no DC path, and from zero volts they took ten conversions to settle.
-# A short deck holds the bias generator and the stage-1 amplifier (OTA, boosters, CMFB) with
-# the summing nodes at VREFN, the outputs at their common mode and the CMFB control where its
-# switched capacitors leave it, through DC-only servos, and the clock generator with its
-# clock low. Its instances and nets carry the weight deck's names, and their voltages are
-# held as .ic while that deck's own operating point is found.
+# Both decks start at the operating point that the amplifiers keep with the clock low at
+# t = 0. Their CMFB capacitors, summing nodes and bias lines have no DC path, and from zero
+# volts they took seven to ten conversions to settle. A short deck holds the bias generator,
+# the clock generator with its clock low and each stage's amplifier (OTA, boosters, CMFB)
+# with the summing nodes at VREFN, the outputs at their common mode and the CMFB control where
+# its switched capacitors leave it, through DC-only servos. Its voltages become .ic lines
+# under the names that each deck gives the same nets.
 
 proc amplifier_state {dir vdd} {
     global env
     set deck "amplifier operating point
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 noopiter
 vvdda vdda 0 $vdd
 vvrefp vrefp 0 [fmt [expr {0.75 * $vdd}]]
 vvrefn vrefn 0 [fmt [expr {0.25 * $vdd}]]
 vvcm vcm 0 [fmt [expr {0.5 * $vdd}]]
 vclk clk 0 0
-.subckt amplifier vdda vss voutp voutn ibias vcm vrefn ph1 ph1b ph2 ph2b
-xota vdda vss sumn sump voutp voutn ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc vbstn vbstp vcmfb_ref ota scale=7
-xbnp vdda vss vbstn xp gnp ibias vbnc vbpc booster_n scale=7
-xbnn vdda vss vbstn xn gnn ibias vbnc vbpc booster_n scale=7
-xbpp vdda vss vbstp yp gpp vbn vbnc vbpc booster_p scale=7
-xbpn vdda vss vbstp yn gpn vbn vbnc vbpc booster_p scale=7
-xcmfb vdda vss voutp voutn vcm vcmfb_ref vcmfb ph1 ph1b ph2 ph2b cmfb scale=7
+.subckt amplifier vdda vss voutp voutn ibias vcm vrefn phs phsb pha phab scale=1
+xota vdda vss sumn sump voutp voutn ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc vbstn vbstp vcmfb_ref ota scale={scale}
+xbnp vdda vss vbstn xp gnp ibias vbnc vbpc booster_n scale={scale}
+xbnn vdda vss vbstn xn gnn ibias vbnc vbpc booster_n scale={scale}
+xbpp vdda vss vbstp yp gpp vbn vbnc vbpc booster_p scale={scale}
+xbpn vdda vss vbstp yn gpn vbn vbnc vbpc booster_p scale={scale}
+xcmfb vdda vss voutp voutn vcm vcmfb_ref vcmfb phs phsb pha phab cmfb scale={scale}
 lsump sump vrefn 1e12
 lsumn sumn vrefn 1e12
 bcm cm 0 v=(v(voutp) + v(voutn)) / 2
@@ -105,29 +104,123 @@ lservo servo vcmfb 1e12
 .ends amplifier
 xclock vdda 0 clk ph1 ph1b ph1e ph1d ph2 ph2b ph2e ph2d stb1 stb2 clock_gen
 xbias vdda 0 ib1 ib2 ib3 ib4 ib5 bias_gen
-xmdac vdda 0 voutp voutn ib1 vcm vrefn ph1 ph1b ph2 ph2b amplifier
+.control
+op
+print all
+rusage
+.endc
 "
-    foreach b {2 3 4 5} {
-        append deck "xdiode$b ib$b ib$b vdda vdda sg13_lv_pmos w=2u l=1u\n"
+    # One deck a stage: with all five amplifiers on the one bias generator, the operating
+    # point failed in gmin and source stepping at tt, while each stage alone converged.
+    set amplifiers {
+        "xa1 vdda 0 r1p r1n ib1 vcm vrefn ph1 ph1b ph2 ph2b amplifier scale=7"
+        "xa2 vdda 0 r2p r2n ib2 vcm vrefn ph2 ph2b ph1 ph1b amplifier scale=3"
+        "xa3 vdda 0 r3p r3n ib3 vcm vrefn ph1 ph1b ph2 ph2b amplifier scale=1"
+        "xa4 vdda 0 r4p r4n ib4 vcm vrefn ph2 ph2b ph1 ph1b amplifier scale=1"
+        "xa5 vdda 0 r5p r5n ib5 vcm vrefn ph1 ph1b ph2 ph2b amplifier scale=1"
     }
-    append deck ".control\nop\nprint all\nrusage\n.endc\n.end\n"
-    set fh [open $dir/state.sp w]
-    puts $fh $deck
-    close $fh
-    set log [run_ngspice $dir/state.sp $dir/state.log]
     global cpu
-    set cpu(state) [cpu_seconds $log $dir/state.sp]
+    set cpu(state) 0.0
+    set state [dict create]
+    foreach stage {1 2 3 4 5} amplifier $amplifiers {
+        set file $dir/state$stage.sp
+        set fh [open $file w]
+        puts $fh "$deck$amplifier\n.end"
+        close $fh
+        set log [run_ngspice $file $dir/state$stage.log]
+        set cpu(state) [expr {$cpu(state) + [cpu_seconds $log $file]}]
 
-    # node voltages only: no device-internal nodes, branch currents or servo helpers
+        # node voltages only: no branch currents or servo helpers; the clock and bias
+        # generators from the first deck, each stage's amplifier and bias line from its own
+        foreach {-> name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $log] {
+            if {[string first # $name] >= 0 || [regexp {^(clk|xa\d\.(cm|servo))$} $name]} continue
+            if {$stage > 1 && ![regexp "^(xa$stage\\..*|ib$stage|r$stage\[pn\])\$" $name]} continue
+            dict set state $name $value
+        }
+        if {![dict exists $state xa$stage.vcmfb]} {
+            puts stderr "converter: the stage-$stage amplifier operating point was not printed, see $dir/state$stage.log"
+            exit 1
+        }
+    }
+    return $state
+}
+
+# The extracted mdac1 is flat, and a node inside one of its leaves takes the instance path
+# joined by underscores (xota.tail becomes xota_tail).
+proc mdac1_is_flat {} {
+    global env
+    set fh [open $env(SIGNOFF_NETLIST)]
+    set text [read $fh]
+    close $fh
+    if {![regexp {(?s)\.subckt mdac1 (.*?)\.ends} $text -> body]} {
+        puts stderr "converter: no mdac1 in $env(SIGNOFF_NETLIST)"; exit 1
+    }
+    return [expr {![regexp -line {\sota\s+scale=} $body]}]
+}
+
+proc mdac1_node {net} {
+    global flat
+    if {$flat} { return [string map {. _} $net] }
+    return $net
+}
+
+# a node inside a kit device (a MIM capacitor's plate node, a resistor's thermal node), which
+# the flat netlist names after its own device numbers
+proc mdac1_skip {net} {
+    global flat
+    return [expr {$flat && [llength [split $net .]] > 2}]
+}
+
+# The weight deck holds mdac1 alone as xmdac, with its held nets and outputs at the top.
+proc weight_start {state} {
     set lines {}
-    foreach {-> name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $log] {
-        if {[string first # $name] >= 0 || $name in {clk xmdac.cm xmdac.servo}} continue
-        # these are ports of mdac1, named at the top of the weight deck
-        regsub {^xmdac\.(sump|sumn|vcmfb|gnp|gpp)$} $name {\1} name
+    dict for {name value} $state {
+        if {[regexp {^(r[2-5][pn]|ib[2-5]|xa[2-5]\..*)$} $name]} continue
+        regsub {^xa1\.(sump|sumn|vcmfb|gnp|gpp)$} $name {\1} name
+        if {[regexp {^xa1\.(.*)$} $name -> net]} {
+            if {[mdac1_skip $net]} continue
+            set name xmdac.[mdac1_node $net]
+        }
+        regsub {^r1([pn])$} $name {vout\1} name
         lappend lines ".ic v($name)=[fmt $value]"
     }
-    if {[llength $lines] < 50 || ![regexp {v\(vcmfb\)} $lines]} {
-        puts stderr "converter: the amplifier operating point was not printed, see $dir/state.log"; exit 1
+    return "[join $lines \n]\n"
+}
+
+# The record deck holds the same state while its own operating point is found. With every
+# stage's amplifier, the clock and the bias held, the whole converter converged in under two
+# minutes of gmin stepping at tt. The node behind each kit MIM capacitor's plate resistor on a
+# summing node and on the supply decoupling is held with its plate (the extracted mdac1 names
+# its capacitors by number, so its own are left to the operating point).
+proc record_start {state vdd} {
+    set lines {}
+    dict for {name value} $state {
+        if {[regexp {^(vdda|vrefp|vrefn|vcm)$} $name]} {
+        } elseif {[regexp {^xa1\.(sump|sumn|vcmfb|gnp|gpp)$} $name -> net]} {
+            set name xdut.xstage1.$net
+        } elseif {[regexp {^xa1\.(.*)$} $name -> net]} {
+            if {[mdac1_skip $net]} continue
+            set name xdut.xstage1.xmdac.[mdac1_node $net]
+        } elseif {[regexp {^xa([2-5])\.(.*)$} $name -> stage net]} {
+            set name xdut.xstage$stage.$net
+        } else {
+            set name xdut.$name
+        }
+        lappend lines ".ic v($name)=[fmt $value]"
+    }
+    lappend lines ".ic v(xdut.xdecap.xcap.1)=[fmt $vdd]"
+    set vrefn [dict get $state vrefn]
+    global flat
+    foreach stage [expr {$flat ? {2 3 4 5} : {1 2 3 4 5}}] {
+        set plates {c1 c2a c2b}
+        if {$stage <= 2} { lappend plates c3a c3b c4a c4b }
+        set prefix [expr {$stage == 1 ? "xdut.xstage1.xmdac" : "xdut.xstage$stage"}]
+        foreach side {p n} {
+            foreach plate $plates {
+                set cap x[string index $plate 0][string index $plate 1]$side[string range $plate 2 end]
+                lappend lines ".ic v($prefix.$cap.1)=[fmt $vrefn]"
+            }
+        }
     }
     return "[join $lines \n]\n"
 }
@@ -191,7 +284,9 @@ foreach m $measurements {
 }
 set weights_stop [expr {$clk_rise + ($cycle + 1) * $period}]
 
-set start [amplifier_state $dir $vdd]
+set flat [mdac1_is_flat]
+set state [amplifier_state $dir $vdd]
+set start [weight_start $state]
 
 set deck "stage-1 weights through the calibration port
 .include $env(SIGNOFF_HEADER)
@@ -234,10 +329,12 @@ $start* unused bias outputs see the amplifiers' diodes
 foreach b {2 3 4 5} {
     append deck "xdiode$b ib$b ib$b vdda vdda sg13_lv_pmos w=2u l=1u\n"
 }
+# At ss_cold, with the 0.5 ohm supply feed, steps of up to 1 ns stopped this deck at 514 ns on
+# vdda ('timestep too small'), and steps of at most 0.5 ns ran through.
 append deck ".control
 set num_threads=1
 save v(voutp) v(voutn)
-tran 1n [fmt $weights_stop]
+tran 1n [fmt $weights_stop] 0 0.5n
 "
 append deck "let residue = v(voutp) - v(voutn)\n"
 set k 0
@@ -289,14 +386,15 @@ puts "stage1_offset_drift_mv = [format %.3f [expr {1000 * ([lindex $residues end
 # ---------------------------------------------------------------- whole converter
 # The eight weights other than W(0), which resets to 0, are written on eight load-clock
 # pulses that reach the logic's clock input in the 10 ns before the converter's first clock
-# edge, so every counted conversion uses them. The record starts from zero volts and is
-# counted from the eighth conversion, once the common-mode loops have settled; the code of
-# the sample taken in cycle k leaves the logic after the rising edge of cycle k + 5.
+# edge, so every counted conversion uses them. The record starts from the amplifiers' held
+# state and is counted from the third conversion, when the stage-1 output common mode was
+# within 7 mV of its final value at tt; the code of the sample taken in cycle k leaves the
+# logic after the rising edge of cycle k + 5, and the run ends once the last one is read.
 
-set first_counted 7
+set first_counted 2
 set counted 16
 set latency 5
-set stop [expr {$clk_rise + ($first_counted + $counted + $latency + 1) * $period}]
+set stop [expr {$clk_rise + ($first_counted + $counted - 1 + $latency) * $period + 13e-9}]
 set frequency 1.25e6
 set amplitude [expr {($vref - $lsb) / 2.0}]
 set vcm [expr {$vdd / 2.0}]
@@ -322,7 +420,7 @@ vinp inp_s 0 sin([fmt $vcm] [fmt $amplitude] [fmt $frequency] 0 0 [fmt $phase])
 rinp inp_s vinp 50
 vinn inn_s 0 sin([fmt $vcm] [fmt [expr {-$amplitude}]] [fmt $frequency] 0 0 [fmt $phase])
 rinn inn_s vinn 50
-"
+[record_start $state $vdd]"
 append deck [logic_source vrst rst_n [list 1e-9 1] $vdd]
 
 # load clock: rising edges at 2 to 9 ns, data set half a nanosecond before each
@@ -377,10 +475,12 @@ cfine1 fine1 0 20f
 cfine0 fine0 0 20f
 .control
 set num_threads=1
-* keep trtol at 7, which the XSPICE devices would lower to 1 for the whole deck
-set xtrtol=7
+* The XSPICE devices would lower trtol to 1 for the whole deck. At 14 the residues at the end
+* of each amplification phase moved by at most 0.14 mV (stage 1) and 0.84 mV (stage 2) from
+* trtol 7, for 20 % fewer iterations.
+set xtrtol=14
 save v(inp_s) v(inn_s) v(clk) v(xdut.ph1e) v(xdut.r1p) v(xdut.r1n) v(xdut.r2p) v(xdut.r2n) i(vvdda) i(vvrefp) i(vvrefn) i(vvcm) [join [lmap n $analog_out {string cat v($n)}] { }]
-tran 1n [fmt $stop] uic
+tran 1n [fmt $stop]
 "
 set window_start [expr {$clk_rise + $first_counted * $period}]
 set window_stop [expr {$window_start + $counted * $period}]
@@ -408,6 +508,7 @@ set fh [open $dir/converter.sp w]
 puts $fh $deck
 close $fh
 set log [run_ngspice $dir/converter.sp $dir/converter.log]
+check_initial_conditions $log $dir/converter.sp
 
 # power delivered by the supply and the reference sources over the counted record
 set levels [dict create vvdda $vdd vvrefp [expr {0.75 * $vdd}] vvrefn [expr {0.25 * $vdd}] vvcm [expr {0.5 * $vdd}]]

@@ -85,5 +85,4 @@ xbpp vdda vss vbstp yp gpp_boost vbn vbnc vbpc booster_p scale=7
 xbpn vdda vss vbstp yn gpn vbn vbnc vbpc booster_p scale=7
 xcmfb vdda vss flipp flipn vcm vcmfb_ref vcmfb ph1 ph1b ph2 ph2b cmfb scale=7
 
-xwires sump sumn voutp voutn c1p c1n vss mdac1_wires
 .ends mdac1

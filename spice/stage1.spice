@@ -46,4 +46,5 @@ xcmp6 vdda vss stb1 np6 nn6 b6 bb6 comparator
 xcmp7 vdda vss stb1 np7 nn7 b7 bb7 comparator
 
 xwires b0 b1 b2 b3 b4 b5 b6 b7 vss stage1_wires
+xwout voutp voutn vss mdac1_output_wires
 .ends stage1

@@ -10,3 +10,9 @@ cw5 b5 vss 10f
 cw6 b6 vss 10f
 cw7 b7 vss 10f
 .ends stage1_wires
+
+* mdac1's outputs from the drawn block to stage 2 and its six networks
+.subckt mdac1_output_wires voutp voutn vss
+cwop voutp vss 40f
+cwon voutn vss 40f
+.ends mdac1_output_wires
