@@ -152,10 +152,12 @@ proc mdac1_is_flat {} {
     set fh [open $env(SIGNOFF_NETLIST)]
     set text [read $fh]
     close $fh
-    if {![regexp {(?s)\.subckt mdac1 (.*?)\.ends} $text -> body]} {
+    set first [string first ".subckt mdac1 " $text]
+    set last [string first ".ends" $text $first]
+    if {$first < 0 || $last < 0} {
         puts stderr "converter: no mdac1 in $env(SIGNOFF_NETLIST)"; exit 1
     }
-    return [expr {![regexp -line {\sota\s+scale=} $body]}]
+    return [expr {![regexp -line {\sota\s+scale=} [string range $text $first $last]]}]
 }
 
 proc mdac1_node {net} {

@@ -19,3 +19,15 @@ stopped earlier, at 139 ns, also with "cause unrecorded"; with a maximum step of
 through, at 786 s of CPU for the 380 ns on a loaded machine. A smaller maximum step is
 therefore a way through, at a CPU cost that the bench cannot afford as it stands. Trials with
 the load clock removed and with the deck unchanged were stopped before they reached 364 ns.
+
+## With the held start and the extracted mdac1
+
+The record now starts from each stage's held operating point (start state note). At ss_hot,
+with the extracted mdac1, its operating point took about 970 s of dynamic gmin stepping (108 s
+at tt on the schematic), and the run then stopped 1.22 ns in, again with "timestep too small,
+cause unrecorded", while the kit's rppd resistors in the OTA and bias reported voltages
+beyond their model's vmax (`signoff sim` run of b77d8dd). The logic's reset is released at
+1 ns, so this is again the first moment the event side acts. tt, ss_cold and ff_cold ran
+past their start with the same deck. A record from zero volts with steps of at most 0.5 ns
+was started at ss_hot outside the bench with that run's weights, to give the corner a figure;
+the bench itself keeps one start, so that a stop costs minutes rather than hours of CI.
