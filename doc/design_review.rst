@@ -160,15 +160,16 @@ was reviewed again. Findings 21 and 22 bear on the calibration sequencer and the
        holds to 125 ps.
      - high
      - A 48 um reset switch (8 fingers, about 40 ohm).
-     - ``converter_code_error_typical`` and ``converter_code_error``.
+     - ``converter_code_error_typical`` and ``converter_code_error`` (README, converter row).
    * - 15
      - ``mdac1_loop`` measured a replica of the stage-1 amplifier fed by an ideal 20 uA
        source, so the row on mdac1 could not be judged on the schematic or extracted.
      - high
      - mdac1 brings out its OTA outputs and the flip side of C1 as separate ports, joined in
        stage1, and the loop bench breaks mdac1's own loop with the real bias generator and the
-       stage-2 load.
-     - ``mdac1_phase_margin``.
+       stage-2 load. The extracted mdac1 drops into the same bench.
+     - ``mdac1_phase_margin`` in signoff/mdac1.toml and signoff/naiadc.toml, extracted:
+       86.9 to 90.7 deg over the four corners (``signoff run`` of mdac1.toml, commit 0eda5b3).
    * - 16
      - In ph2 the CMFB control node, the summing nodes and the bootstrapped flip gates have no
        DC path. Held by a 1 Tohm shunt the CMFB node sits at 0 V and the outputs rail, and the
@@ -176,35 +177,44 @@ was reviewed again. Findings 21 and 22 bear on the calibration sequencer and the
      - medium
      - Those nets are ports of mdac1 and labelled on metal. The loop bench holds them at their
        ph2 states through DC-only servos and checks that the outputs sit at VCM before it
-       reads the margin.
-     - ``mdac1_phase_margin``; the OTA noise run of the model.
+       reads the margin. The check found the OTA's output common mode -27.7 mV from VCM at
+       ss_cold; the CMFB now takes its reference from a replica of the OTA's folding branch,
+       and the outputs sit within 3 mV of VCM at every corner.
+     - ``mdac1_phase_margin`` (output_cm_error_mv printed beside it); the OTA noise run of
+       the model.
    * - 17
      - The converter bench costs about 75 minutes of CPU per corner, because any XSPICE device
        sets trtol to 1 for the whole deck. CI took 89 of its 120 minutes on 8 cores and could
        not land on 2.
      - high
-     - ``set xtrtol=7`` in the record deck, and a weight deck that starts from the held
-       operating point of mdac1. Every bench has a CPU budget in the plan.
-     - ``converter_cpu_s`` and the README's table of times.
+     - The record at trtol 14 (``set xtrtol=14``), starting from every stage's held
+       operating point and counted from its third conversion; the weight deck from mdac1's
+       held operating point. Every bench has a CPU budget in the plan and prints its CPU.
+       The converter still misses its 25 minutes (signoff/pending, converter_cpu).
+     - ``converter_cpu_s``, the README's table of times and the settings note
+       (doc/converter_settings.md).
    * - 18
      - Every xschem leaf was a grid of devices tied by labels, four of them written by a script.
      - medium
      - mdac1's leaves (ota, booster_n, booster_p, cmfb, bootstrap_switch, dac_half,
        dac_half_wide) are redrawn as wired schematics and the script is gone. The other leaves
-       follow with the model and the calibration logic.
-     - Reading the schematics; their netlists are unchanged.
+       follow with the model and the calibration logic (signoff/pending, schematics_rest).
+     - Reading the schematics; their netlists were compared with the generated ones and
+       matched up to line order.
    * - 19
      - At ss_cold the weight run stopped with "timestep too small" on the supply node.
      - medium
      - The supply keeps its 0.5 ohm feed at every corner and VDDA has 94 pF of kit MIM
        decoupling in the top cell. See the failure note on converter runs stopping on the
        supply node for what else the stop needed.
-     - ``converter_code_error`` at ss_cold.
+     - ``converter_code_error`` at ss_cold. The weight deck now also takes steps of at most
+       0.5 ns, without which it stopped on vdda at ss_cold once mdac1 had its CMFB replica.
    * - 20
      - 204 transistors of calibration-select logic sat inside the drawn unit.
      - low
      - The selects move to a cell of their own beside mdac1 in stage1.
-     - mdac1 LVS, with the layout.
+     - mdac1 LVS: 397 devices and 55 ports match (``signoff run`` of mdac1.toml, commit
+       0eda5b3).
    * - 21
      - The planned logic fault, one output too few discarded after a pattern change, changes
        no weight, because the sixth output after a change is already clean.

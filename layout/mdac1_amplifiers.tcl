@@ -564,8 +564,13 @@ proc draw_ota {} {
     amp::ring n rt -1.2 [expr {$yrt - 0.8}] [expr {$xr + 1.2}] [expr {$ytop + 0.5}]
     amp::rect nwell -1.6 [expr {$yrt - 1.2}] [expr {$xr + 1.6}] [expr {$ytop + 0.9}]
 
+    # decoupling of the CMFB reference above the wells, top plate on vcmfb_ref
+    set a [expr {sqrt(100.0 / 1.5 * 7)}]
+    set ycap [expr {$ytop + 4.0}]
+    set xcap [amp::mim cref $a 0.0 $ycap [expr {$ytop + 2.0}] vcmfb_ref vss]
+
     amp::spines {vss xn outn gnn gpn yn inp vbn vcmfb ibias tail nrep nrefp vrefp} \
         {vdda xp outp gnp gpp yp inn vbnc vbpc vrefn rt yr xr vcmfb_ref} \
         {vdda vss inp inn outp outn ibias vcmfb gnp gnn gpp gpn xp xn yp yn vbn vbnc vbpc
-         vrefn vrefp vcmfb_ref} -1.6 $xr [expr {$ytop + 3.0}]
+         vrefn vrefp vcmfb_ref} -1.6 [expr {max($xr, $xcap)}] [expr {$ycap + $a + 3.0}]
 }

@@ -47,6 +47,7 @@ N -700 -230 700 -230 {lab=vss}
 N 700 -230 960 -230 {lab=vss}
 N 960 -230 2000 -230 {lab=vss}
 N 2000 -230 2300 -230 {lab=vss}
+N 2300 -230 2490 -230 {lab=vss}
 N -2840 -410 -2840 -230 {lab=vss}
 N -2480 -530 -2480 -230 {lab=vss}
 N -2120 -530 -2120 -230 {lab=vss}
@@ -477,7 +478,10 @@ N 1900 -590 1900 -540 {lab=vcmfb_ref}
 N 2100 -590 2100 -540 {lab=vcmfb_ref}
 N 1900 -540 2100 -540 {lab=vcmfb_ref}
 N 2100 -540 2440 -540 {lab=vcmfb_ref}
-N 2440 -540 2540 -540 {lab=vcmfb_ref}
+N 2440 -540 2490 -540 {lab=vcmfb_ref}
+N 2490 -540 2540 -540 {lab=vcmfb_ref}
+N 2490 -540 2490 -460 {lab=vcmfb_ref}
+N 2490 -400 2490 -230 {lab=vss}
 N 2440 -540 2440 -320 {lab=vcmfb_ref}
 N 2340 -320 2440 -320 {lab=vcmfb_ref}
 N 1900 -540 1900 -510 {lab=vcmfb_ref}
@@ -598,3 +602,14 @@ spiceprefix=X
 }
 T {W/L 3/1.5, one MF finger, diode
 through MCr, sets vcmfb_ref} 2330 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2490 -430 0 0 {name=CREF
+model=cap_cmim
+w='sqrt((100/1.5*scale)*1e-12)'
+l='sqrt((100/1.5*scale)*1e-12)'
+m=1
+spiceprefix=X
+hide_texts=true
+}
+T {CREF 100 fF x scale, five times
+the CMFB's refresh capacitors, so
+their kicks barely move vcmfb_ref} 2510 -475 0 0 0.2 0.2 {}

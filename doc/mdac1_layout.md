@@ -20,7 +20,7 @@ Metal4. The OTA and its four boosters form one row under the stacks, with a chan
 Metal4 tracks between the row and the stacks. The OTA is mirrored so that its P-side ports
 face the P half, which keeps the summing-node tracks short and uncrossed. The CMFB sits
 alone above the array, halfway between the two flip-side bus lines, and its outputs drop to
-the OTA on two Metal5 lines beside the array. The block is 264.5 um wide and 614.3 um tall.
+the OTA on two Metal5 lines beside the array. The block is 264.5 um wide and 639.9 um tall.
 
 | Area | Contents |
 |---|---|
