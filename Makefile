@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sym)))
 
-.PHONY: all views netlist layout cosim convert test signoff check clean
+.PHONY: all views netlist layout cosim convert test signoff check crossings clean
 
 # every view, then one conversion at the typical corner
 all: convert
@@ -67,6 +67,10 @@ signoff: views
 	done; exit $$status
 
 check: test signoff
+
+# each block's shortest bench at the corner crossings, outside CI (some 25 minutes of CPU, two runs at a time)
+crossings: views
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build spec
