@@ -88,23 +88,28 @@ signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every xschem leaf, builds the logic for ngspice's d_cosim, and runs the converter at the typical corner, printing its 16 codes |
+| `make` | netlists every xschem leaf, draws mdac1 in Magic, builds the logic for ngspice's d_cosim, and runs the converter at the typical corner, printing its 16 codes |
 | `make check` | the tests (`pytest`), then `signoff run`, whole, on each configuration in signoff/ (mdac1.toml, naiadc.toml); this is what `.ci/run` calls |
 
-The tools are those of the chip machine: ngspice 45 with the kit's OSDI models, xschem,
-Icarus Verilog, Verilator, Tcl and Python 3 with numpy and pytest (and matplotlib for the
-datasheet's plot). `.ci/run` installs the
-Python packages and checks that the tools are present.
+Two more targets are not part of CI: `make crossings` runs each block's shortest bench at the
+corner crossings (doc/crossings.md), and `make doc/mdac1_layout.png` redraws the layout
+picture from the built GDS.
+
+The tools are those of the chip machine: ngspice 45 with the kit's OSDI models, xschem, Magic,
+Netgen, KLayout (with its Python module), Icarus Verilog, Verilator, Tcl and Python 3 with
+numpy and pytest (and matplotlib for the datasheet's plot). `.ci/run` installs the Python
+packages and checks that the tools are present.
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
+| layout/ | the Magic script that draws mdac1 and its amplifier procedures |
 | spice/ | mdac1 and its select cell, the stages, the flash, the top and its supply decoupling; spice/wires/ holds the estimated wire loads |
 | benches/ | one ngspice deck for each bench |
 | rtl/ | naiadc_digital and its d_cosim wrapper |
-| scripts/ | the converter and reset benches (Tcl), the record analysis (Python, numpy), the netlister |
+| scripts/ | the converter and reset benches and the crossing runs (Tcl), the record analysis and the CPU table (Python, numpy), the netlister, the layout picture |
 | signoff/ | the configurations (naiadc of kind models, mdac1 of kind analog), the locked limits (copies, never edited) and the pending list |
-| tests/ | pytest tests, digital testbenches, tests/cases/ |
-| doc/ | design review table, failure notes, datasheet |
+| tests/ | pytest tests, digital testbenches, tests/cases/, tests/faults/ (the planted booster and layout faults) |
+| doc/ | design review table, failure notes and attempt records, layout, crossings and converter settings notes, datasheet |
