@@ -59,6 +59,6 @@ the run's record.
 
 Everything not met yet, from the specification and from the plan's block budgets, is listed
 with its figure in `signoff/pending`. The main ones are the CPU of the converter bench, the
-stage-1 output common mode in the converter run (measured before the CMFB reference replica
-and not run again), and the parts not built yet: the mdac1 layout, the real-number model, the
-calibration sequencer and the logic's stock flow.
+converter record at ss_cold, which stops with "timestep too small" from both of its starts
+on the extracted mdac1, and the parts not built yet: the real-number model, the calibration
+sequencer and the logic's stock flow.
