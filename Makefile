@@ -59,18 +59,11 @@ convert: views
 test: views
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, side by side, each with its own log printed when all are
-# done; the result fails if any of them fails
+# every configuration in signoff/; both run even when the first fails
 signoff: views
-	mkdir -p build
-	status=0; names=""; for config in signoff/*.toml; do \
+	status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    name=$$(basename $$config .toml); names="$$names $$name"; \
-	    (signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status) & \
-	done; wait; \
-	for name in $$names; do \
-	    cat build/signoff-$$name.log; \
-	    test "$$(cat build/signoff-$$name.status)" = 0 || status=1; \
+	    signoff run $$config || status=1; \
 	done; exit $$status
 
 check: test signoff
