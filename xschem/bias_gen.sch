@@ -118,7 +118,7 @@ C {lab_pin.sym} 820 300 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {pulls pb while st is high} 740 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mout1
 l=2u
-w=12u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -128,7 +128,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l31 sig_type=std_logic lab=ibias1}
 C {lab_pin.sym} -20 600 0 1 {name=l32 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 630 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {30 uA sink for stage 1, 1.5 Mref: settling on the drawn load} -60 650 0 0 0.2 0.2 {}
+T {20 uA sink, copy of Mref} -60 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=Mout2
 l=2u
 w=8u
