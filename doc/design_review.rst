@@ -168,8 +168,9 @@ was reviewed again. Findings 21 and 22 bear on the calibration sequencer and the
      - mdac1 brings out its OTA outputs and the flip side of C1 as separate ports, joined in
        stage1, and the loop bench breaks mdac1's own loop with the real bias generator and the
        stage-2 load. The extracted mdac1 drops into the same bench.
-     - ``mdac1_phase_margin`` in signoff/mdac1.toml and signoff/naiadc.toml, extracted:
-       86.9 to 90.7 deg over the four corners (``signoff run`` of mdac1.toml, commit 0eda5b3).
+     - ``mdac1_phase_margin`` in signoff/mdac1.toml, extracted: 86.9 to 90.7 deg over the
+       four corners (``signoff run`` of mdac1.toml, commit 0eda5b3). signoff/naiadc.toml
+       runs the same bench on the schematic (signoff/pending, naiadc_extracted).
    * - 16
      - In ph2 the CMFB control node, the summing nodes and the bootstrapped flip gates have no
        DC path. Held by a 1 Tohm shunt the CMFB node sits at 0 V and the outputs rail, and the
@@ -187,10 +188,11 @@ was reviewed again. Findings 21 and 22 bear on the calibration sequencer and the
        sets trtol to 1 for the whole deck. CI took 89 of its 120 minutes on 8 cores and could
        not land on 2.
      - high
-     - The record at trtol 14 (``set xtrtol=14``), starting from every stage's held
-       operating point and counted from its third conversion; the weight deck from mdac1's
-       held operating point. Every bench has a CPU budget in the plan and prints its CPU.
-       The converter still misses its 25 minutes (signoff/pending, converter_cpu).
+     - The record starts from every stage's held operating point and counts from its third
+       conversion, and runs again from zero volts if it stops; the weight deck starts from
+       mdac1's held operating point. trtol 14 was tried and dropped, because the record then
+       stopped at tt on the extracted mdac1. Every bench prints its CPU. The converter still
+       misses its 25 minutes (signoff/pending, converter_cpu).
      - ``converter_cpu_s``, the README's table of times and the settings note
        (doc/converter_settings.md).
    * - 18

@@ -18,67 +18,78 @@ VREFP = 3/4 VDDA, VREFN = 1/4 VDDA, VCM = VDDA/2 and the clock.
 
 ## Results
 
-Every figure is from the schematic: mdac1 is not drawn yet, so nothing is extracted, and the
-model does not exist yet. Figures come from the run logs of one run of `.ci/run` on a clean
-clone of commit acd8458 (four corners unless a corner is named), unless another run is named.
-Limits are the specification's; rows marked pending stand in `signoff/pending` with their
-reasons.
+mdac1, the stage-1 MDAC core, is drawn in Magic (doc/mdac1_layout.md) and signed off on its
+own in signoff/mdac1.toml: DRC, LVS, capacitance extraction and its loop on the extracted
+netlist. The benches of signoff/naiadc.toml still run mdac1's schematic: on the extracted
+netlist the converter's record stopped at tt and the benches took longer than CI allows
+(signoff/pending, naiadc_extracted). The model does not exist yet. Limits are the
+specification's; rows marked pending stand in `signoff/pending` with their reasons. Each
+figure names its run: CI acd8458 is the clean-clone `.ci/run` of the previous landing, whose
+circuits differ from these only where a row says so, and the others are `signoff` runs made
+while this landing was built.
 
 | Row | Limit | Figure | Source, run |
 |---|---|---|---|
-| Code error, 16 conversions of a 1.25 MHz sine, tt | at most 2 LSB | 0.60 LSB | schematic, converter |
-| Code error, same record, every corner | at most 2 LSB | tt 0.60, ff_cold 1.26 LSB; at ss_hot and ss_cold the record deck stopped at 364 ns; pending | schematic, converter |
-| Power from VDDA and the references, tt | at most 7 mW | 3.58 mW | schematic, converter |
-| Stage-1 residue settling, 22 ns after ph2 rises | at most 0.1 % of full scale | 0.062 % (ss_cold, in 1122 s of CPU: `signoff sim` run of bd3e0b1, after the CI run timed out there); 0.043 % at ss_hot | schematic, mdac1_settle |
-| Stage-1 loop phase margin, on mdac1 itself | at least 60 deg | 88.0 deg (ff_cold), output common mode within 2.9 mV of VCM at every corner; the row is for the extracted netlist, pending | schematic, mdac1_loop |
-| Stage-1 CMFB and booster loops | at least 60 deg | 63.6 deg (ff_cold) | schematic, mdac1_loop |
-| Stage-2 loop, inner loops | at least 60 deg | 82.5 deg (ff_cold), 65.8 deg (ss_cold) | schematic, mdac2_loop |
-| 1.5-bit stage loop, inner loops | at least 60 deg | 78.9 deg (ss_hot), 67.5 deg (ff_cold) | schematic, mdac3_loop |
-| Comparator offset sigma, 30 fixed-seed samples, tt | at most 15 mV | 7.94 mV | schematic, comparator_offset |
-| Bias current after a supply ramp | at least 10 uA | 13.9 uA (ss_cold) | schematic, bias_startup |
-| Bias start-up time | at most 2000 ns | 45 ns (ss_hot) | schematic, bias_startup |
+| Stage-1 loop phase margin, extracted | at least 60 deg | 86.9 deg (ff_cold) to 90.7 deg (ss_cold); output common mode within 2.9 mV of VCM | extracted, `signoff run` of mdac1.toml, 0eda5b3 |
+| Stage-1 CMFB and booster loops | at least 60 deg | 67.2 deg (ff_cold) | extracted, same run |
+| mdac1 DRC, LVS, extraction | no error, match | no DRC error; 397 devices and 55 ports match; 6165 fF of wiring | same run; the same checks pass on the layout with the reference capacitor (14f96dd) |
+| Code error, 16 conversions of a 1.25 MHz sine, tt | at most 2 LSB | 0.60 LSB (before the CMFB replica); the record of this landing starts from the held state, see below | schematic, converter, CI acd8458 |
+| Code error, same record, every corner | at most 2 LSB | tt 0.60, ff_cold 1.26 LSB; ss_hot and ss_cold stopped; pending with three recorded attempts | schematic, converter, CI acd8458; doc/attempts/converter_code_error |
+| Power from VDDA and the references, tt | at most 7 mW | 3.58 mW before the CMFB replica, which adds about 0.2 mW | schematic, converter, CI acd8458 |
+| Stage-1 residue settling | at most 0.1 % of full scale | schematic 0.0071 % at tt (replica); extracted 0.043 % at tt and 0.214 % at ss_cold, pending as naiadc_extracted | `signoff sim` runs of a32e619 (schematic) and b77d8dd (extracted) |
+| Stage-2 loop, inner loops | at least 60 deg | 82.5 deg (ff_cold), 65.8 deg (ss_cold) | schematic, mdac2_loop, `signoff sim` of the circuits of 14f96dd |
+| 1.5-bit stage loop, inner loops | at least 60 deg | 78.9 deg (ss_hot), 67.6 deg (ff_cold) | schematic, mdac3_loop, same runs |
+| Comparator offset sigma, 30 fixed-seed samples, tt | at most 15 mV | 7.94 mV | schematic, comparator_offset, CI acd8458 |
+| Bias current after a supply ramp | at least 10 uA | 13.9 uA (ss_cold) | schematic, bias_startup, CI acd8458 |
+| Bias start-up time | at most 2000 ns | 45 ns (ss_hot) | schematic, bias_startup, CI acd8458 |
 | Model SNDR, DNL, agreement; logic bench and flow | | pending: model, calibration sequencer and flow not built | |
-| Reset test of the logic (Icarus) | no unknown output | 0 | logic_reset |
+| Reset test of the logic (Icarus) | no unknown output | 0 | logic_reset, CI acd8458 |
 
 The plan's block budgets are held as project rows in the same configuration:
 
 | Row | Limit | Figure | Source, run |
 |---|---|---|---|
-| Stage-1 sampling switch Ron, 0.26 to 0.94 V | below 100 ohm | 72.1 ohm (ss_hot) | schematic, switch_ron |
-| Smallest mid-rail switch (3 um) Ron at VCM | below 1 kohm | 333 ohm (ss_hot); 287 ohm at ss_cold, 1.14 V | schematic, switch_ron |
-| Stage-1 sampling switch Ron at VCM, ss_cold, 1.14 V | | 59.9 ohm | schematic, switch_ron |
-| Switch stress below VDDA + 10 % | margin at least 0 | 34.9 mV (ff_cold) | schematic, switch_stress |
-| Switch junction forward bias | at most 200 mV | 132 mV (ss_cold) | schematic, switch_stress |
-| Phase gap at ss_hot | at least 1.5 ns | 1.87 ns | schematic, clock_gen_timing |
-| Amplification window | at least 22 ns | 22.6 ns (ss_hot) | schematic, clock_gen_timing |
+| Stage-1 MDAC offset sigma, 30 fixed-seed samples, referred to the input, tt | at most 2.33 mV | 2.25 mV (1.79 to 3.73 mV over the four corners, pending at ss_cold and ff_cold); 1.84 mV on the extracted mdac1 | schematic, mdac1_offset, `signoff sim` of b77d8dd; extracted, of 14f96dd |
+| Stage-1 sampling switch Ron, 0.26 to 0.94 V | below 100 ohm | 72.1 ohm (ss_hot) | schematic, switch_ron, CI acd8458 |
+| Smallest mid-rail switch (3 um) Ron at VCM | below 1 kohm | 333 ohm (ss_hot); 287 ohm at ss_cold, 1.14 V | schematic, switch_ron, CI acd8458 |
+| Switch stress below VDDA + 10 % | margin at least 0 | 34.9 mV (ff_cold) | schematic, switch_stress, CI acd8458 |
+| Switch junction forward bias | at most 200 mV | 132 mV (ss_cold) | schematic, switch_stress, CI acd8458 |
+| Phase gap at ss_hot | at least 1.5 ns | 1.87 ns | schematic, clock_gen_timing, CI acd8458 |
+| Amplification window | at least 22 ns | 22.6 ns (ss_hot) | schematic, clock_gen_timing, CI acd8458 |
 
-The stage-1 weights measured through the calibration port at tt are -510.48, -383.29,
--255.74, -127.97, 0, 127.98, 255.75, 383.31 and 510.51 LSB for codes -4 to +4, and the
-stage-1 output common mode at the first counted conversion is 1.3 mV from VCM at tt and
--15.5 mV at ff_cold. doc/record_tt.png, drawn by scripts/plot_record.py from the record of a
-`signoff sim signoff/naiadc.toml converter --corner tt` run of commit a795978 (the same
-circuit, the same 16 codes), shows the codes and their error. The stage-1 summing-node reset
-switch is now 48 um wide. At 2 um it made the converter sample about 1 ns before ph1e fell,
-which gave 4.05 LSB of code error at tt (stage-1 sampling delay note).
+The crossings of the corners (ss at -20 C with bcs passives, ff at 85 C and 1.14 V with wcs
+and with bcs passives, tt with wcs and with bcs passives) pass every judged row except
+mdac1_loop at ss_cold_bcs, whose operating point is not found (doc/crossings.md).
+
+The CMFB now takes its reference from a replica of the OTA's folding branch, decoupled by
+100 fF x scale of MIM; mdac1's own loop bench puts the output common mode within 2.9 mV of
+VCM at every corner, against -27.7 mV at ss_cold before. doc/record_tt.png, drawn by
+scripts/plot_record.py from a `signoff sim` run of a795978, shows the codes of the previous
+landing's tt record and their error.
 
 ## Run times
 
-The converter bench prints the CPU of each of its decks from ngspice's own count
-(state_cpu_s, weights_cpu_s, record_cpu_s and their sum, converter_cpu_s). The deck benches
-print none yet. The CI run below shared the machine with other simulations, so its times are
-high.
+Every bench prints the CPU of its decks from ngspice's own count (`rusage`): the converter as
+state_cpu_s, weights_cpu_s, record_cpu_s and their sum, converter_cpu_s, and every deck bench
+in its run log, which `python3 scripts/cpu_table.py build/signoff/naiadc/spec` sums per bench
+and corner. The figures below come from runs that shared the machine with six to ten other
+simulations, so they are high.
 
-| What | Time | Budget | Run |
+| Bench | CPU | Budget | Run |
 |---|---|---|---|
-| Converter bench, tt: state deck, weight deck, record | 8 + 578 + 2435 = 3021 s of CPU | 1500 s | CI run of acd8458 |
-| Converter bench, ff_cold | 2851 s of CPU | 1500 s | CI run of acd8458 |
-| Spec check of naiadc (all benches, four corners, in parallel) | 3920 s | | CI run of acd8458 |
-| Whole `.ci/run` on 8 cores | about 70 min | 30 min aimed, 120 min limit | CI run of acd8458 |
+| Converter, tt, schematic: state, weights, record | 8 + 578 + 2435 = 3021 s | 1500 s | CI acd8458 |
+| Converter, ff_cold, schematic | 2851 s | 1500 s | CI acd8458 |
+| Converter, tt, extracted mdac1: weights | 922 s (steps of at most 0.5 ns) | | `signoff sim` of b77d8dd |
+| Converter record, tt, held start, schematic, first 310 ns | 499 s, of which 108 s operating point | | trial deck, doc/attempts/converter_cpu |
+| Stage-1 MDAC offset, 30 samples, tt | 831 s schematic, 1765 s extracted | 900 s | `signoff sim` of b77d8dd and 14f96dd |
+| mdac1_settle, tt and ss_cold, extracted | 2592 and 2914 s | 40 min for all other benches together | `signoff sim` of b77d8dd |
+| mdac1.toml: DRC, LVS, extraction, loop at four corners, layout fault | 25 + 8 + 8 + 846 + 51 s | | `signoff run` of 0eda5b3 |
+| Whole `.ci/run` on 8 cores | about 62 min | 30 min aimed, 120 min limit | CI acd8458 |
 
-The converter misses its budget by a factor of two and stands in `signoff/pending`. That CI
-run ended SIGNOFF FAIL for naiadc, because mdac1_settle at ss_cold had not finished after
-30 minutes. The bench now has 60 minutes; alone at ss_cold it took 1122 s of CPU (`signoff
-sim` run of bd3e0b1), but the change was not yet tried in a whole CI run.
+The converter misses its budget by a factor of two and stands in `signoff/pending`
+(converter_cpu, doc/attempts/converter_cpu). The record of this landing starts from every
+stage's held operating point and counts from the third conversion instead of the eighth; if
+that record stops, it runs again from zero volts as before.
 
 ## Getting started
 

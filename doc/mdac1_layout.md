@@ -76,19 +76,23 @@ and must fail the drc check.
 
 ## Results
 
-From `signoff run -j 2 signoff/mdac1.toml` on this layout with the circuit of main at
-a32e619 (CMFB reference replica): DRC has no violation, LVS matches 397 devices and 55
-ports, and the extraction holds 6165 fF of wiring. The loop bench on the extracted netlist
-gives:
+From `signoff run signoff/mdac1.toml` on commit 0eda5b3 (CMFB reference replica, stage-1 bias
+20 uA): DRC has no violation, LVS matches 397 devices and 55 ports, and the extraction holds
+6165 fF of wiring. The layout of 14f96dd, whose OTA carries the 0.7 pF reference capacitor,
+passes DRC, LVS and extraction again (`signoff run --only drc,lvs,pex`). The loop bench on the
+extracted netlist, with the 40 fF output run to stage 2 outside the block, gives:
 
-| Corner | Phase margin (deg) | Inner loops (deg) | Output CM error (mV) | Unity gain (MHz) |
-|---|---|---|---|---|
-| tt | 88.1 | 69.0 | 0.49 | 59.0 |
-| ss_hot | 89.6 | 70.5 | 1.43 | 49.5 |
-| ss_cold | 90.8 | 69.2 | -2.89 | 50.3 |
-| ff_cold | 86.9 | 67.3 | 0.19 | 71.3 |
+| Corner | Phase margin (deg) | Inner loops (deg) | Output CM error (mV) |
+|---|---|---|---|
+| tt | 88.0 | 68.9 | 0.49 |
+| ss_hot | 89.5 | 70.5 | 1.43 |
+| ss_cold | 90.7 | 69.1 | -2.89 |
+| ff_cold | 86.9 | 67.2 | 0.19 |
 
-The wiring on the nets that set the stage's accuracy, from the same extraction:
+The margins are from that run; the inner loops and common mode are from `signoff sim` runs of
+the same bench on b77d8dd, which has the same mdac1.
+
+The wiring on the nets that set the stage's accuracy, from the extraction of a32e619:
 
 | Net | P (fF) | N (fF) |
 |---|---|---|
@@ -97,5 +101,8 @@ The wiring on the nets that set the stage's accuracy, from the same extraction:
 | flip side of C1 (flipp, flipn) | 72.1 | 62.0 |
 | C1 bottom plate (c1p, c1n) | 121.0 | 121.7 |
 
-Of the summing-node figures, 16.2 fF is coupling between sump and sumn. The block is
-built in about 5 s (`make layout`), and the whole run takes 4.5 minutes on two cores.
+Of the summing-node figures, 16.2 fF is coupling between sump and sumn. This wiring is
+several times the estimate that the schematic carried (15 fF on each summing node, 40 fF on
+each output), and it slows the stage: the extracted mdac1 settles to 0.214 % of full scale at
+ss_cold against 0.1 % (doc/attempts/mdac1_settling). The block is built in about 5 s
+(`make layout`).

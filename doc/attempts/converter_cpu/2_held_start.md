@@ -14,4 +14,6 @@ held state (17,243 and 13,415 Newton iterations); 310 ns from the held state, in
 as events) changed nothing (929 s), and a limit of 30 Newton iterations a step changed
 nothing either. trtol 25 stopped at 188 ns with "timestep too small".
 
-The figure of the bench as a whole, with the extracted mdac1, is in attempt 3.
+trtol 14 was dropped again when the record on the extracted mdac1 stopped at tt with it
+(converter settings note), and a record that stops from the held state now runs again from
+zero volts. No whole run of the bench in this form had finished when this was written.
