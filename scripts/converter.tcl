@@ -394,9 +394,10 @@ puts "stage1_offset_drift_mv = [format %.3f [expr {1000 * ([lindex $residues end
 # logic after the rising edge of cycle k + 5, and the run ends once the last one is read
 # (scripts/record_deck.tcl).
 
-# At ss_cold the held start stopped 1.8 ns into the run with "timestep too small, cause
-# unrecorded", just after the logic's reset, while tt and ff_cold ran on. A record that stops
-# is run again from zero volts, counted from the eighth conversion as the first landing did.
+# With the extracted mdac1 the held start stopped with "timestep too small, cause unrecorded"
+# at ss_cold 1.8 ns into the run, just after the logic's reset, and at tt 212.8 ns into it.
+# A record that stops is run again from zero volts, counted from the eighth conversion as the
+# first landing did.
 
 # an ngspice run that may stop: its log, or "" if it stopped or failed
 proc try_ngspice {deck log} {
