@@ -68,6 +68,11 @@ iprbn 0 gnp dc 0 ac 0
 vprbp gpp gpp_boost dc 0 ac 0
 iprbp 0 gpp dc 0 ac 0
 
+* Starting guesses for the operating point: without them the extracted mdac1 at ss_cold
+* failed gmin and source stepping, with them it converged in 12 s of dynamic gmin stepping.
+.nodeset v(voutp)={0.5*vdd} v(voutn)={0.5*vdd} v(flipp)={0.5*vdd} v(flipn)={0.5*vdd}
+.nodeset v(sump)={0.25*vdd} v(sumn)={0.25*vdd} v(vcmfb)=0.34
+
 * DC only: summing nodes at their reset level, with C1's feedback closing the differential
 * loop, the CMFB control at its switched-capacitor steady state, bootstrapped gates at VDDA
 * above their input
