@@ -24,18 +24,20 @@ netlist. The benches of signoff/naiadc.toml still run mdac1's schematic: on the 
 netlist the converter's record stopped at tt and the benches took longer than CI allows
 (signoff/pending, naiadc_extracted). The model does not exist yet. Limits are the
 specification's; rows marked pending stand in `signoff/pending` with their reasons. Each
-figure names its run: CI acd8458 is the clean-clone `.ci/run` of the previous landing, whose
-circuits differ from these only where a row says so, and the others are `signoff` runs made
-while this landing was built.
+figure names its run: CI 16d0ca4 is a clean-clone `.ci/run` of this landing with an empty
+HOME (mdac1.toml had finished when this was written; naiadc.toml had not), CI acd8458 is the
+clean-clone run of the previous landing, whose circuits differ from these only where a row
+says so, and the others are `signoff` runs made while this landing was built.
 
 | Row | Limit | Figure | Source, run |
 |---|---|---|---|
-| Stage-1 loop phase margin, extracted | at least 60 deg | 86.9 deg (ff_cold) to 90.7 deg (ss_cold); output common mode within 2.9 mV of VCM | extracted, `signoff run` of mdac1.toml, 0eda5b3 |
-| Stage-1 CMFB and booster loops | at least 60 deg | 67.2 deg (ff_cold) | extracted, same run |
-| mdac1 DRC, LVS, extraction | no error, match | no DRC error; 397 devices and 55 ports match; 6165 fF of wiring | same run; the same checks pass on the layout with the reference capacitor (14f96dd) |
+| Stage-1 loop phase margin, extracted | at least 60 deg | 86.9 deg (ff_cold) to 90.7 deg (ss_cold); output common mode within 2.9 mV of VCM | extracted, mdac1.toml, CI 16d0ca4 |
+| Stage-1 CMFB and booster loops | at least 60 deg | 67.5 deg (ff_cold) | extracted, mdac1.toml, CI 16d0ca4 |
+| mdac1 DRC, LVS, extraction, planted layout fault | no error, match, caught | no DRC error, LVS match, 6222 fF of wiring, fault caught by DRC; SIGNOFF PASS | mdac1.toml, CI 16d0ca4 |
 | Code error, 16 conversions of a 1.25 MHz sine, tt | at most 2 LSB | 0.60 LSB (before the CMFB replica); the record of this landing starts from the held state, see below | schematic, converter, CI acd8458 |
 | Code error, same record, every corner | at most 2 LSB | tt 0.60, ff_cold 1.26 LSB; ss_hot and ss_cold stopped; pending with three recorded attempts | schematic, converter, CI acd8458; doc/attempts/converter_code_error |
 | Power from VDDA and the references, tt | at most 7 mW | 3.58 mW before the CMFB replica, which adds about 0.2 mW | schematic, converter, CI acd8458 |
+| Converter on the extracted mdac1, tt, from zero volts | at most 2 LSB | 0.97 LSB, 4.93 mW, with a 30 uA stage-1 bias that was not kept; stage-1 common mode +34 mV from VCM at the first counted conversion | extracted, the previous landing's record settings (from zero volts, trtol 7) run by hand on the circuits of cedaeea with weights from a `signoff sim` run of b77d8dd, 4082 s of CPU |
 | Stage-1 residue settling | at most 0.1 % of full scale | schematic 0.0071 % at tt (replica); extracted 0.043 % at tt and 0.214 % at ss_cold, pending as naiadc_extracted | `signoff sim` runs of a32e619 (schematic) and b77d8dd (extracted) |
 | Stage-2 loop, inner loops | at least 60 deg | 82.5 deg (ff_cold), 65.8 deg (ss_cold) | schematic, mdac2_loop, `signoff sim` of the circuits of 14f96dd |
 | 1.5-bit stage loop, inner loops | at least 60 deg | 78.9 deg (ss_hot), 67.6 deg (ff_cold) | schematic, mdac3_loop, same runs |
@@ -83,7 +85,7 @@ simulations, so they are high.
 | Converter record, tt, held start, schematic, first 310 ns | 499 s, of which 108 s operating point | | trial deck, doc/attempts/converter_cpu |
 | Stage-1 MDAC offset, 30 samples, tt | 831 s schematic, 1765 s extracted | 900 s | `signoff sim` of b77d8dd and 14f96dd |
 | mdac1_settle, tt and ss_cold, extracted | 2592 and 2914 s | 40 min for all other benches together | `signoff sim` of b77d8dd |
-| mdac1.toml: DRC, LVS, extraction, loop at four corners, layout fault | 25 + 8 + 8 + 846 + 51 s | | `signoff run` of 0eda5b3 |
+| mdac1.toml: DRC, LVS, extraction, layout fault; loop at four corners | 21, 9, 9 and 24 s of wall time; 354 s of CPU | | CI 16d0ca4 |
 | Whole `.ci/run` on 8 cores | about 62 min | 30 min aimed, 120 min limit | CI acd8458 |
 
 The converter misses its budget by a factor of two and stands in `signoff/pending`
