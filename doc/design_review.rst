@@ -169,7 +169,7 @@ was reviewed again. Findings 21 and 22 bear on the calibration sequencer and the
        stage1, and the loop bench breaks mdac1's own loop with the real bias generator and the
        stage-2 load. The extracted mdac1 drops into the same bench.
      - ``mdac1_phase_margin`` in signoff/mdac1.toml, extracted: 86.9 to 90.7 deg over the
-       four corners (``signoff run`` of mdac1.toml, commit 0eda5b3). signoff/naiadc.toml
+       four corners (clean-clone CI run of 16d0ca4). signoff/naiadc.toml
        runs the same bench on the schematic (signoff/pending, naiadc_extracted).
    * - 16
      - In ph2 the CMFB control node, the summing nodes and the bootstrapped flip gates have no
@@ -215,8 +215,7 @@ was reviewed again. Findings 21 and 22 bear on the calibration sequencer and the
      - 204 transistors of calibration-select logic sat inside the drawn unit.
      - low
      - The selects move to a cell of their own beside mdac1 in stage1.
-     - mdac1 LVS: 397 devices and 55 ports match (``signoff run`` of mdac1.toml, commit
-       0eda5b3).
+     - mdac1 LVS matches (clean-clone CI run of 16d0ca4).
    * - 21
      - The planned logic fault, one output too few discarded after a pattern change, changes
        no weight, because the sixth output after a change is already clean.

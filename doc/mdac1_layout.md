@@ -76,21 +76,17 @@ and must fail the drc check.
 
 ## Results
 
-From `signoff run signoff/mdac1.toml` on commit 0eda5b3 (CMFB reference replica, stage-1 bias
-20 uA): DRC has no violation, LVS matches 397 devices and 55 ports, and the extraction holds
-6165 fF of wiring. The layout of 14f96dd, whose OTA carries the 0.7 pF reference capacitor,
-passes DRC, LVS and extraction again (`signoff run --only drc,lvs,pex`). The loop bench on the
+From the clean-clone CI run of 16d0ca4 (`signoff run signoff/mdac1.toml`, SIGNOFF PASS): DRC
+has no violation, LVS matches, the extraction holds 6222 fF of wiring, the block's area is
+169,277 um2, and the planted bus-spacing fault is caught by DRC. The loop bench on the
 extracted netlist, with the 40 fF output run to stage 2 outside the block, gives:
 
 | Corner | Phase margin (deg) | Inner loops (deg) | Output CM error (mV) |
 |---|---|---|---|
-| tt | 88.0 | 68.9 | 0.49 |
-| ss_hot | 89.5 | 70.5 | 1.43 |
-| ss_cold | 90.7 | 69.1 | -2.89 |
-| ff_cold | 86.9 | 67.2 | 0.19 |
-
-The margins are from that run; the inner loops and common mode are from `signoff sim` runs of
-the same bench on b77d8dd, which has the same mdac1.
+| tt | 88.1 | 69.2 | 0.49 |
+| ss_hot | 89.5 | 70.7 | 1.43 |
+| ss_cold | 90.7 | 69.3 | -2.89 |
+| ff_cold | 86.9 | 67.5 | 0.19 |
 
 The wiring on the nets that set the stage's accuracy, from the extraction of a32e619:
 
