@@ -25,7 +25,7 @@ netlist the converter's record stopped at tt and the benches took longer than CI
 (signoff/pending, naiadc_extracted). The model does not exist yet. Limits are the
 specification's; rows marked pending stand in `signoff/pending` with their reasons. Each
 figure names its run: CI 16d0ca4 is a clean-clone `.ci/run` of this landing with an empty
-HOME (mdac1.toml had finished when this was written; naiadc.toml had not), CI acd8458 is the
+HOME (mdac1.toml and every naiadc.toml bench but the converter had finished when this was written), CI acd8458 is the
 clean-clone run of the previous landing, whose circuits differ from these only where a row
 says so, and the others are `signoff` runs made while this landing was built.
 
@@ -38,26 +38,27 @@ says so, and the others are `signoff` runs made while this landing was built.
 | Code error, same record, every corner | at most 2 LSB | tt 0.60, ff_cold 1.26 LSB; ss_hot and ss_cold stopped; pending with three recorded attempts | schematic, converter, CI acd8458; doc/attempts/converter_code_error |
 | Power from VDDA and the references, tt | at most 7 mW | 3.58 mW before the CMFB replica, which adds about 0.2 mW | schematic, converter, CI acd8458 |
 | Converter on the extracted mdac1, tt, from zero volts | at most 2 LSB | 0.97 LSB, 4.93 mW, with a 30 uA stage-1 bias that was not kept; stage-1 common mode +34 mV from VCM at the first counted conversion | extracted, the previous landing's record settings (from zero volts, trtol 7) run by hand on the circuits of cedaeea with weights from a `signoff sim` run of b77d8dd, 4082 s of CPU |
-| Stage-1 residue settling | at most 0.1 % of full scale | schematic 0.0071 % at tt (replica); extracted 0.043 % at tt and 0.214 % at ss_cold, pending as naiadc_extracted | `signoff sim` runs of a32e619 (schematic) and b77d8dd (extracted) |
-| Stage-2 loop, inner loops | at least 60 deg | 82.5 deg (ff_cold), 65.8 deg (ss_cold) | schematic, mdac2_loop, `signoff sim` of the circuits of 14f96dd |
-| 1.5-bit stage loop, inner loops | at least 60 deg | 78.9 deg (ss_hot), 67.6 deg (ff_cold) | schematic, mdac3_loop, same runs |
-| Comparator offset sigma, 30 fixed-seed samples, tt | at most 15 mV | 7.94 mV | schematic, comparator_offset, CI acd8458 |
-| Bias current after a supply ramp | at least 10 uA | 13.9 uA (ss_cold) | schematic, bias_startup, CI acd8458 |
-| Bias start-up time | at most 2000 ns | 45 ns (ss_hot) | schematic, bias_startup, CI acd8458 |
+| Stage-1 residue settling | at most 0.1 % of full scale | schematic 0.058 % (ss_cold), 0.038 % (ss_hot), 0.0061 % (tt); extracted 0.043 % at tt and 0.214 % at ss_cold, pending as naiadc_extracted | schematic, mdac1_settle, CI 16d0ca4; extracted, `signoff sim` of b77d8dd |
+| Stage-1 loop in naiadc.toml, schematic; CMFB and booster loops | at least 60 deg | 88.0 deg (ff_cold); 63.5 deg (ff_cold) | schematic, mdac1_loop, CI 16d0ca4 |
+| Stage-2 loop, inner loops | at least 60 deg | 82.5 deg (ff_cold), 65.8 deg (ss_cold) | schematic, mdac2_loop, CI 16d0ca4 |
+| 1.5-bit stage loop, inner loops | at least 60 deg | 78.9 deg (ss_hot), 67.6 deg (ff_cold) | schematic, mdac3_loop, CI 16d0ca4 |
+| Comparator offset sigma, 30 fixed-seed samples, tt | at most 15 mV | 7.94 mV | schematic, comparator_offset, CI 16d0ca4 |
+| Bias current after a supply ramp | at least 10 uA | 13.9 uA (ss_cold) | schematic, bias_startup, CI 16d0ca4 |
+| Bias start-up time | at most 2000 ns | 45 ns (ss_hot) | schematic, bias_startup, CI 16d0ca4 |
 | Model SNDR, DNL, agreement; logic bench and flow | | pending: model, calibration sequencer and flow not built | |
-| Reset test of the logic (Icarus) | no unknown output | 0 | logic_reset, CI acd8458 |
+| Reset test of the logic (Icarus) | no unknown output | 0 | logic_reset, CI 16d0ca4 |
 
 The plan's block budgets are held as project rows in the same configuration:
 
 | Row | Limit | Figure | Source, run |
 |---|---|---|---|
-| Stage-1 MDAC offset sigma, 30 fixed-seed samples, referred to the input, tt | at most 2.33 mV | 2.25 mV (1.79 to 3.73 mV over the four corners, pending at ss_cold and ff_cold); 1.84 mV on the extracted mdac1 | schematic, mdac1_offset, `signoff sim` of b77d8dd; extracted, of 14f96dd |
-| Stage-1 sampling switch Ron, 0.26 to 0.94 V | below 100 ohm | 72.1 ohm (ss_hot) | schematic, switch_ron, CI acd8458 |
-| Smallest mid-rail switch (3 um) Ron at VCM | below 1 kohm | 333 ohm (ss_hot); 287 ohm at ss_cold, 1.14 V | schematic, switch_ron, CI acd8458 |
-| Switch stress below VDDA + 10 % | margin at least 0 | 34.9 mV (ff_cold) | schematic, switch_stress, CI acd8458 |
-| Switch junction forward bias | at most 200 mV | 132 mV (ss_cold) | schematic, switch_stress, CI acd8458 |
-| Phase gap at ss_hot | at least 1.5 ns | 1.87 ns | schematic, clock_gen_timing, CI acd8458 |
-| Amplification window | at least 22 ns | 22.6 ns (ss_hot) | schematic, clock_gen_timing, CI acd8458 |
+| Stage-1 MDAC offset sigma, 30 fixed-seed samples, referred to the input, tt | at most 2.33 mV | 2.34 mV, pending; 2.25 mV before the reference capacitor, 1.79 to 3.73 mV over the four corners; 1.84 mV on the extracted mdac1 | schematic, mdac1_offset, CI 16d0ca4; `signoff sim` of b77d8dd; extracted, of 14f96dd |
+| Stage-1 sampling switch Ron, 0.26 to 0.94 V | below 100 ohm | 72.1 ohm (ss_hot) | schematic, switch_ron, CI 16d0ca4 |
+| Smallest mid-rail switch (3 um) Ron at VCM | below 1 kohm | 333 ohm (ss_hot); 287 ohm at ss_cold, 1.14 V | schematic, switch_ron, CI 16d0ca4 |
+| Switch stress below VDDA + 10 % | margin at least 0 | 34.9 mV (ff_cold) | schematic, switch_stress, CI 16d0ca4 |
+| Switch junction forward bias | at most 200 mV | 132 mV (ss_cold) | schematic, switch_stress, CI 16d0ca4 |
+| Phase gap at ss_hot | at least 1.5 ns | 1.87 ns | schematic, clock_gen_timing, CI 16d0ca4 |
+| Amplification window | at least 22 ns | 22.6 ns (ss_hot) | schematic, clock_gen_timing, CI 16d0ca4 |
 
 The crossings of the corners (ss at -20 C with bcs passives, ff at 85 C and 1.14 V with wcs
 and with bcs passives, tt with wcs and with bcs passives) pass every judged row except
