@@ -25,7 +25,7 @@ netlist the converter's record stopped at tt and the benches took longer than CI
 (signoff/pending, naiadc_extracted). The model does not exist yet. Limits are the
 specification's; rows marked pending stand in `signoff/pending` with their reasons. Each
 figure names its run: CI 16d0ca4 is a clean-clone `.ci/run` of this landing with an empty
-HOME (mdac1.toml and every naiadc.toml bench but the converter at ss_hot had finished when this was written), CI acd8458 is the
+HOME (50.7 minutes on 8 cores; mdac1.toml SIGNOFF PASS; naiadc.toml SIGNOFF FAIL on one item, the offset row below, which was not yet in `signoff/pending`), CI acd8458 is the
 clean-clone run of the previous landing, whose circuits differ from these only where a row
 says so, and the others are `signoff` runs made while this landing was built.
 
@@ -35,7 +35,7 @@ says so, and the others are `signoff` runs made while this landing was built.
 | Stage-1 CMFB and booster loops | at least 60 deg | 67.5 deg (ff_cold) | extracted, mdac1.toml, CI 16d0ca4 |
 | mdac1 DRC, LVS, extraction, planted layout fault | no error, match, caught | no DRC error, LVS match, 6222 fF of wiring, fault caught by DRC; SIGNOFF PASS | mdac1.toml, CI 16d0ca4 |
 | Code error, 16 conversions of a 1.25 MHz sine, tt | at most 2 LSB | 0.596 LSB; stage-1 output common mode 3.4 mV from VCM at the first counted conversion | schematic, converter, CI 16d0ca4 |
-| Code error, same record, every corner | at most 2 LSB | tt 0.596, ff_cold 1.216 LSB; ss_cold stopped from both starts, pending with three recorded attempts; ss_hot still running when this was written | schematic, converter, CI 16d0ca4; doc/attempts/converter_code_error |
+| Code error, same record, every corner | at most 2 LSB | tt 0.596, ss_hot 0.920, ff_cold 1.216 LSB; ss_cold stopped from both starts, pending with three recorded attempts | schematic, converter, CI 16d0ca4; doc/attempts/converter_code_error |
 | Power from VDDA and the references, tt | at most 7 mW | 3.81 mW | schematic, converter, CI 16d0ca4 |
 | Converter on the extracted mdac1, tt, from zero volts | at most 2 LSB | 0.97 LSB, 4.93 mW, with a 30 uA stage-1 bias that was not kept; stage-1 common mode +34 mV from VCM at the first counted conversion | extracted, the previous landing's record settings (from zero volts, trtol 7) run by hand on the circuits of cedaeea with weights from a `signoff sim` run of b77d8dd, 4082 s of CPU |
 | Stage-1 residue settling | at most 0.1 % of full scale | schematic 0.058 % (ss_cold), 0.038 % (ss_hot), 0.0061 % (tt); extracted 0.043 % at tt and 0.214 % at ss_cold, pending as naiadc_extracted | schematic, mdac1_settle, CI 16d0ca4; extracted, `signoff sim` of b77d8dd |
@@ -87,7 +87,8 @@ simulations, so they are high.
 | Stage-1 MDAC offset, 30 samples, tt | 831 s schematic, 1765 s extracted | 900 s | `signoff sim` of b77d8dd and 14f96dd |
 | mdac1_settle, tt and ss_cold, extracted | 2592 and 2914 s | 40 min for all other benches together | `signoff sim` of b77d8dd |
 | mdac1.toml: DRC, LVS, extraction, layout fault; loop at four corners | 21, 9, 9 and 24 s of wall time; 354 s of CPU | | CI 16d0ca4 |
-| Whole `.ci/run` on 8 cores | about 62 min | 30 min aimed, 120 min limit | CI acd8458 |
+| Converter, ss_hot, schematic | 2434 s | 1500 s | CI 16d0ca4 |
+| Whole `.ci/run` on 8 cores | 50.7 min (62 min in CI acd8458) | 30 min aimed, 120 min limit | CI 16d0ca4 |
 
 The converter misses its budget by about half and stands in `signoff/pending`
 (converter_cpu, doc/attempts/converter_cpu). The record of this landing starts from every
