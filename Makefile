@@ -11,7 +11,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sym)))
 # every view, then one conversion at the typical corner
 all: convert
 
-views: netlist cosim build/mdac1/mdac1.spice layout
+views: netlist cosim build/mdac1/mdac1.spice build/mdac1/mdac1_estimated.spice layout
 
 netlist: $(LEAVES:%=build/xschem/%.spice)
 
@@ -24,6 +24,13 @@ MDAC1_LEAVES := ota booster_n booster_p cmfb bootstrap_switch dac_half dac_half_
 build/mdac1/mdac1.spice: spice/mdac1.spice $(MDAC1_LEAVES:%=build/xschem/%.spice)
 	mkdir -p build/mdac1
 	cat $^ > $@
+
+# mdac1's schematic with its own wire estimate, for the benches of naiadc.toml (generated)
+build/mdac1/mdac1_estimated.spice: spice/mdac1.spice spice/wires/mdac1_wires.spice
+	mkdir -p build/mdac1
+	sed '/^\.ends mdac1$$/i xwires sump sumn c1p c1n vss mdac1_wires' spice/mdac1.spice > $@
+	grep -q '^xwires ' $@
+	cat spice/wires/mdac1_wires.spice >> $@
 
 # mdac1 drawn by one Magic script, then the rppd markers that Magic leaves out. Magic exits 0
 # after a failed script, so its log is searched. The environment's PDK may name another kit.

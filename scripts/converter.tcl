@@ -295,6 +295,7 @@ set deck "stage-1 weights through the calibration port
 .include $env(SIGNOFF_NETLIST)
 .include $root/spice/decap.spice
 .include $root/spice/mdac1_select.spice
+.include $root/spice/wires/stage1_wires.spice
 * switched-capacitor nodes have no DC path, so a 1 Tohm shunt gives the operating point one
 .option method=gear reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10
 [supplies $vdd]
@@ -326,6 +327,7 @@ xmdac vdda 0 ph1 ph1b ph1e ph1d ph2 ph2b vcm vcm cal_en cal_enb en enb
 * stage-2 input as load: four 150 fF caps and six 31 fF networks per side, about 780 fF
 xloadp voutp vrefn cap_cmim w=22.75u l=22.75u m=1
 xloadn voutn vrefn cap_cmim w=22.75u l=22.75u m=1
+xwout voutp voutn 0 mdac1_output_wires
 $start* unused bias outputs see the amplifiers' diodes
 "
 foreach b {2 3 4 5} {
