@@ -415,9 +415,12 @@ proc try_ngspice {deck log} {
     return $text
 }
 
+# CONVERTER_SETTINGS=first_landing runs the record as the first landing did (from zero volts,
+# trtol lowered to 1 by the XSPICE devices), for the comparison in doc/converter_settings.md
+set reference [expr {[info exists env(CONVERTER_SETTINGS)] && $env(CONVERTER_SETTINGS) eq "first_landing"}]
 set cpu(record) 0.0
 set restarts 0
-foreach start {held zero} {
+foreach start [expr {$reference ? {zero} : {held zero}}] {
     source $root/scripts/record_deck.tcl
     if {$log ne ""} break
     set fh [open $dir/converter.log]

@@ -87,7 +87,7 @@ cfine0 fine0 0 20f
 set num_threads=1
 * keep trtol at 7, which the XSPICE devices would lower to 1 for the whole deck; at 14 the
 * record with the extracted mdac1 stopped at tt with 'timestep too small'
-set xtrtol=7
+[expr {$reference ? "" : "set xtrtol=7"}]
 save v(inp_s) v(inn_s) v(clk) v(xdut.ph1e) v(xdut.r1p) v(xdut.r1n) v(xdut.r2p) v(xdut.r2n) i(vvdda) i(vvrefp) i(vvrefn) i(vvcm) [join [lmap n $analog_out {string cat v($n)}] { }]
 tran 1n [fmt $stop] [expr {$start eq "held" ? "" : "uic"}]
 "
