@@ -4,16 +4,135 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=ibias1}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=ibias2}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=ibias3}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=ibias4}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=ibias5}
-T {Beta-multiplier reference with start-up} -200 -700 0 0 0.3 0.3 {}
-T {Mpull holds st high until nb rises, and Mkick then starts the loop by pulling pb down.} -200 -660 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mref
+T {Beta-multiplier reference with start-up} -100 -520 0 0 0.35 0.35 {}
+T {Mpull holds st high until nb rises, and Mkick then starts the loop by pulling pb down.} -100 -470 0 0 0.25 0.25 {}
+T {reference} 60 -380 0 0 0.3 0.3 {}
+T {start-up} 520 -380 0 0 0.3 0.3 {}
+T {bias outputs} 940 -380 0 0 0.3 0.3 {}
+N -100 -300 100 -300 {lab=vdda}
+N 100 -300 300 -300 {lab=vdda}
+N 300 -300 740 -300 {lab=vdda}
+N 100 -300 100 -260 {lab=vdda}
+N 100 -260 100 -230 {lab=vdda}
+N 100 -200 70 -200 {lab=vdda}
+N 70 -200 70 -260 {lab=vdda}
+N 70 -260 100 -260 {lab=vdda}
+N 300 -300 300 -260 {lab=vdda}
+N 300 -260 300 -230 {lab=vdda}
+N 300 -200 330 -200 {lab=vdda}
+N 330 -200 330 -260 {lab=vdda}
+N 330 -260 300 -260 {lab=vdda}
+N 140 -200 200 -200 {lab=pb}
+N 200 -200 260 -200 {lab=pb}
+N 200 -200 200 -130 {lab=pb}
+N 200 -130 300 -130 {lab=pb}
+N 300 -170 300 -130 {lab=pb}
+N 300 -130 300 70 {lab=pb}
+N 300 -130 540 -130 {lab=pb}
+N 540 -130 540 70 {lab=pb}
+N 100 -170 100 30 {lab=nb}
+N 100 30 100 70 {lab=nb}
+N 100 30 200 30 {lab=nb}
+N 200 30 200 100 {lab=nb}
+N 140 100 200 100 {lab=nb}
+N 200 100 260 100 {lab=nb}
+N 100 130 100 160 {lab=vss}
+N 100 160 100 300 {lab=vss}
+N 100 100 70 100 {lab=vss}
+N 70 100 70 160 {lab=vss}
+N 70 160 100 160 {lab=vss}
+N 300 100 360 100 {lab=vss}
+N 300 130 300 190 {lab=rs}
+N 300 250 300 300 {lab=vss}
+N -100 300 100 300 {lab=vss}
+N 100 300 300 300 {lab=vss}
+N 300 300 540 300 {lab=vss}
+N 540 300 740 300 {lab=vss}
+N 740 300 1020 300 {lab=vss}
+N 1020 300 1300 300 {lab=vss}
+N 1300 300 1580 300 {lab=vss}
+N 1580 300 1860 300 {lab=vss}
+N 1860 300 2140 300 {lab=vss}
+N 740 -300 740 -260 {lab=vdda}
+N 740 -260 740 -230 {lab=vdda}
+N 740 -200 770 -200 {lab=vdda}
+N 770 -200 770 -260 {lab=vdda}
+N 770 -260 740 -260 {lab=vdda}
+N 640 -200 700 -200 {lab=vss}
+N 740 -170 740 -100 {lab=st}
+N 740 -100 740 70 {lab=st}
+N 620 -100 740 -100 {lab=st}
+N 620 -100 620 100 {lab=st}
+N 580 100 620 100 {lab=st}
+N 540 130 540 160 {lab=vss}
+N 540 160 540 300 {lab=vss}
+N 540 100 510 100 {lab=vss}
+N 510 100 510 160 {lab=vss}
+N 510 160 540 160 {lab=vss}
+N 740 130 740 160 {lab=vss}
+N 740 160 740 300 {lab=vss}
+N 740 100 710 100 {lab=vss}
+N 710 100 710 160 {lab=vss}
+N 710 160 740 160 {lab=vss}
+N 780 100 840 100 {lab=nb}
+N 900 -40 960 -40 {lab=nb}
+N 960 -40 1240 -40 {lab=nb}
+N 1240 -40 1520 -40 {lab=nb}
+N 1520 -40 1800 -40 {lab=nb}
+N 1800 -40 2080 -40 {lab=nb}
+N 960 -40 960 100 {lab=nb}
+N 960 100 980 100 {lab=nb}
+N 1020 70 1020 20 {lab=ibias1}
+N 1020 20 1120 20 {lab=ibias1}
+N 1020 130 1020 160 {lab=vss}
+N 1020 160 1020 300 {lab=vss}
+N 1020 100 1050 100 {lab=vss}
+N 1050 100 1050 160 {lab=vss}
+N 1050 160 1020 160 {lab=vss}
+N 1240 -40 1240 100 {lab=nb}
+N 1240 100 1260 100 {lab=nb}
+N 1300 70 1300 20 {lab=ibias2}
+N 1300 20 1400 20 {lab=ibias2}
+N 1300 130 1300 160 {lab=vss}
+N 1300 160 1300 300 {lab=vss}
+N 1300 100 1330 100 {lab=vss}
+N 1330 100 1330 160 {lab=vss}
+N 1330 160 1300 160 {lab=vss}
+N 1520 -40 1520 100 {lab=nb}
+N 1520 100 1540 100 {lab=nb}
+N 1580 70 1580 20 {lab=ibias3}
+N 1580 20 1680 20 {lab=ibias3}
+N 1580 130 1580 160 {lab=vss}
+N 1580 160 1580 300 {lab=vss}
+N 1580 100 1610 100 {lab=vss}
+N 1610 100 1610 160 {lab=vss}
+N 1610 160 1580 160 {lab=vss}
+N 1800 -40 1800 100 {lab=nb}
+N 1800 100 1820 100 {lab=nb}
+N 1860 70 1860 20 {lab=ibias4}
+N 1860 20 1960 20 {lab=ibias4}
+N 1860 130 1860 160 {lab=vss}
+N 1860 160 1860 300 {lab=vss}
+N 1860 100 1890 100 {lab=vss}
+N 1890 100 1890 160 {lab=vss}
+N 1890 160 1860 160 {lab=vss}
+N 2080 -40 2080 100 {lab=nb}
+N 2080 100 2100 100 {lab=nb}
+N 2140 70 2140 20 {lab=ibias5}
+N 2140 20 2240 20 {lab=ibias5}
+N 2140 130 2140 160 {lab=vss}
+N 2140 160 2140 300 {lab=vss}
+N 2140 100 2170 100 {lab=vss}
+N 2170 100 2170 160 {lab=vss}
+N 2170 160 2140 160 {lab=vss}
+C {iopin.sym} -100 -300 0 1 {name=p1 lab=vdda}
+C {iopin.sym} -100 300 0 1 {name=p2 lab=vss}
+C {iopin.sym} 1120 20 0 0 {name=p3 lab=ibias1}
+C {iopin.sym} 1400 20 0 0 {name=p4 lab=ibias2}
+C {iopin.sym} 1680 20 0 0 {name=p5 lab=ibias3}
+C {iopin.sym} 1960 20 0 0 {name=p6 lab=ibias4}
+C {iopin.sym} 2240 20 0 0 {name=p7 lab=ibias5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 100 0 1 {name=Mref
 l=2u
 w=8u
 ng=1
@@ -21,12 +140,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=nb}
-C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {W/L 8/2, 20 uA near weak inversion} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mwide
+T {W/L 8/2, 20 uA near weak inversion} -120 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 100 0 0 {name=Mwide
 l=2u
 w=8u
 ng=1
@@ -34,12 +149,8 @@ m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 180 0 0 1 {name=l6 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=rs}
-C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {4 x Mref} 140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rref
+T {4 x Mref} 320 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 220 0 0 {name=Rref
 w=1u
 l=19u
 body=vss
@@ -47,11 +158,12 @@ model=rppd
 spiceprefix=X
 b=0
 m=1
+hide_texts=true
 }
-C {lab_pin.sym} 400 -30 0 0 {name=l9 sig_type=std_logic lab=rs}
-C {lab_pin.sym} 400 30 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {about 5 kohm, 20 uA at tt} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mmirror
+T {Rref
+rppd 1u x 19u
+about 5 kohm, 20 uA at tt} 320 195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -200 0 0 {name=Mmirror
 l=2u
 w=8u
 ng=1
@@ -59,12 +171,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 270 0 0 {name=l11 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -20 300 0 1 {name=l12 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 20 330 0 0 {name=l13 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 20 300 0 0 {name=l14 sig_type=std_logic lab=vdda}
-T {W/L 8/2, long for output resistance} -60 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=Mfeed
+T {W/L 8/2, long for output resistance} 320 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -200 0 1 {name=Mfeed
 l=2u
 w=8u
 ng=1
@@ -72,12 +180,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 270 0 0 {name=l15 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 180 300 0 1 {name=l16 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 220 330 0 0 {name=l17 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 220 300 0 0 {name=l18 sig_type=std_logic lab=vdda}
-T {W/L 8/2, matches Mmirror} 140 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=Mpull
+T {W/L 8/2, matches Mmirror} -120 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -200 0 0 {name=Mpull
 l=10u
 w=0.3u
 ng=1
@@ -85,12 +189,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 270 0 0 {name=l19 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 380 300 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 330 0 0 {name=l21 sig_type=std_logic lab=st}
-C {lab_pin.sym} 420 300 0 0 {name=l22 sig_type=std_logic lab=vdda}
-T {weak pull-up, under 1 uA} 340 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=Msense
+T {weak pull-up, under 1 uA} 780 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 100 0 1 {name=Msense
 l=0.5u
 w=4u
 ng=1
@@ -98,12 +198,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 270 0 0 {name=l23 sig_type=std_logic lab=st}
-C {lab_pin.sym} 580 300 0 1 {name=l24 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 620 330 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 300 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {clears st once running} 540 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=Mkick
+T {clears st once running} 760 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 100 0 1 {name=Mkick
 l=0.5u
 w=1u
 ng=1
@@ -111,12 +207,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 270 0 0 {name=l27 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 780 300 0 1 {name=l28 sig_type=std_logic lab=st}
-C {lab_pin.sym} 820 330 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 300 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {pulls pb while st is high} 740 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mout1
+T {pulls pb while st is high} 370 175 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=Mout1
 l=2u
 w=8u
 ng=1
@@ -124,12 +216,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 570 0 0 {name=l31 sig_type=std_logic lab=ibias1}
-C {lab_pin.sym} -20 600 0 1 {name=l32 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 20 630 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 600 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {20 uA sink, copy of Mref} -60 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=Mout2
+T {20 uA sink, copy of Mref} 1030 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 100 0 0 {name=Mout2
 l=2u
 w=8u
 ng=1
@@ -137,12 +225,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 570 0 0 {name=l35 sig_type=std_logic lab=ibias2}
-C {lab_pin.sym} 180 600 0 1 {name=l36 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 220 630 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 600 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {20 uA sink, copy of Mref} 140 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=Mout3
+T {20 uA sink, copy of Mref} 1310 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 100 0 0 {name=Mout3
 l=2u
 w=8u
 ng=1
@@ -150,12 +234,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 570 0 0 {name=l39 sig_type=std_logic lab=ibias3}
-C {lab_pin.sym} 380 600 0 1 {name=l40 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 420 630 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 600 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {20 uA sink, copy of Mref} 340 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=Mout4
+T {20 uA sink, copy of Mref} 1590 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 100 0 0 {name=Mout4
 l=2u
 w=8u
 ng=1
@@ -163,12 +243,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 570 0 0 {name=l43 sig_type=std_logic lab=ibias4}
-C {lab_pin.sym} 580 600 0 1 {name=l44 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 620 630 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 600 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {20 uA sink, copy of Mref} 540 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=Mout5
+T {20 uA sink, copy of Mref} 1870 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 100 0 0 {name=Mout5
 l=2u
 w=8u
 ng=1
@@ -176,8 +252,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 570 0 0 {name=l47 sig_type=std_logic lab=ibias5}
-C {lab_pin.sym} 780 600 0 1 {name=l48 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 820 630 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 600 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {20 uA sink, copy of Mref} 740 650 0 0 0.2 0.2 {}
+T {20 uA sink, copy of Mref} 2150 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 360 100 0 1 {name=l1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 -200 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 840 100 0 1 {name=l3 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 900 -40 0 0 {name=l4 sig_type=std_logic lab=nb}
+C {lab_wire.sym} 160 30 0 0 {name=l5 sig_type=std_logic lab=nb}
+C {lab_wire.sym} 250 -130 0 0 {name=l6 sig_type=std_logic lab=pb}
+C {lab_wire.sym} 300 160 0 1 {name=l7 sig_type=std_logic lab=rs}
+C {lab_wire.sym} 680 -100 0 0 {name=l8 sig_type=std_logic lab=st}
