@@ -199,10 +199,12 @@ was reviewed again. Findings 21 and 22 bear on the calibration sequencer and the
      - Every xschem leaf was a grid of devices tied by labels, four of them written by a script.
      - medium
      - mdac1's leaves (ota, booster_n, booster_p, cmfb, bootstrap_switch, dac_half,
-       dac_half_wide) are redrawn as wired schematics and the script is gone. The other leaves
-       follow with the model and the calibration logic (signoff/pending, schematics_rest).
-     - Reading the schematics; their netlists were compared with the generated ones and
-       matched up to line order.
+       dac_half_wide) are redrawn as wired schematics and the script is gone. The other seven
+       (comparator, comparator_input, comparator_input_flash, clock_gen, bias_gen, sel_mux,
+       dac_control) followed in the same way, so every leaf is now a wired schematic.
+     - Reading the schematics. mdac1's leaves netlisted equal to the generated ones up to line
+       order; the other seven netlist byte for byte as their earlier drawings did, and netgen
+       matched each old netlist with its new one.
    * - 19
      - At ss_cold the weight run stopped with "timestep too small" on the supply node.
      - medium
