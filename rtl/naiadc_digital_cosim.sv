@@ -8,6 +8,9 @@ module naiadc_digital_cosim (
     output wire [16:0] result
 );
 
+    // the transistor bench drives the calibration port itself
+    wire [31:0] unused_patterns;
+
     naiadc_digital core (
         .clk         (sense[28]),
         .rst_n       (sense[27]),
@@ -21,7 +24,11 @@ module naiadc_digital_cosim (
         .valid       (result[4]),
         .fine        (result[3:2]),
         .cal_en      (result[1]),
-        .cal_busy    (result[0])
+        .cal_busy    (result[0]),
+        .cal_p1      (unused_patterns[31:24]),
+        .cal_n1      (unused_patterns[23:16]),
+        .cal_p2      (unused_patterns[15:8]),
+        .cal_n2      (unused_patterns[7:0])
     );
 
 endmodule

@@ -12,7 +12,7 @@ if {[catch {exec iverilog -g2012 -o $dir/tb_reset.vvp $root/rtl/naiadc_digital.s
 if {[catch {exec vvp -n $dir/tb_reset.vvp 2>@1} log]} {
     puts stderr "logic_reset: vvp failed: $log"; exit 1
 }
-if {![regexp -line {^checks = (\d+)$} $log -> checks] || $checks != 32} {
+if {![regexp -line {^checks = (\d+)$} $log -> checks] || $checks != 68} {
     puts stderr "logic_reset: the testbench did not finish its checks"; exit 1
 }
 if {![regexp -line {^unknown_outputs = (\d+)$} $log -> unknown]} {

@@ -43,5 +43,33 @@ def test_fine_shift_held_at_zero_is_caught(tmp_path):
 
 def test_reset_leaves_no_unknown_output(tmp_path):
     log = run_bench(tmp_path, "tb_reset.sv")
-    assert figure(log, "checks") == 32
+    assert figure(log, "checks") == 68
     assert figure(log, "unknown_outputs") == 0
+
+
+def run_calibration(tmp_path, *plusargs, rtl="rtl/naiadc_digital.sv"):
+    image = tmp_path / "calibration.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / rtl),
+                    str(ROOT / "tests" / "digital" / "tb_calibration.sv")], check=True)
+    return subprocess.run(["vvp", "-n", str(image), *plusargs], check=True,
+                          capture_output=True, text=True).stdout
+
+
+@pytest.mark.parametrize("plusargs", [
+    ("+errors", "+offset=0.06", "+gain=1.004", "+seed=11"),
+    ("+errors", "+offset=-0.05", "+gain=0.995", "+seed=3"),
+])
+def test_sequencer_measures_unequal_steps(tmp_path, plusargs):
+    log = run_calibration(tmp_path, *plusargs)
+    assert figure(log, "failures") == 0
+
+
+def test_offset_taken_once_is_caught(tmp_path):
+    text = (ROOT / "rtl" / "naiadc_digital.sv").read_text()
+    broken = text.replace("running_next + 21'(offset_sum) + 21'(offset_sum)",
+                          "running_next + 21'(offset_sum)")
+    assert broken != text
+    copy = tmp_path / "naiadc_digital.sv"
+    copy.write_text(broken)
+    log = run_calibration(tmp_path, "+errors", "+offset=0.02", rtl=copy)
+    assert figure(log, "failures") > 0

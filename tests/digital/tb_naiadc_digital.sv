@@ -18,6 +18,7 @@ module tb_naiadc_digital;
     logic [9:0] code;
     logic ovf, unf, valid, cal_en, cal_busy;
     logic [1:0] fine;
+    logic [7:0] cal_p1, cal_n1, cal_p2, cal_n2;
 
     naiadc_digital dut (.*);
 

@@ -1,5 +1,6 @@
 // Reset test for naiadc_digital: every output must be known from the first clock edge
-// under reset, with the comparator inputs unknown, and stay known once inputs are driven.
+// under reset, with the comparator inputs unknown, and stay known once inputs are driven,
+// through a reset in the middle of calibration and after calibration ends.
 `timescale 1ns/1ps
 
 module tb_reset;
@@ -13,6 +14,7 @@ module tb_reset;
     logic [9:0] code;
     logic ovf, unf, valid, cal_en, cal_busy;
     logic [1:0] fine;
+    logic [7:0] cal_p1, cal_n1, cal_p2, cal_n2;
 
     naiadc_digital dut (.*);
 
@@ -22,27 +24,41 @@ module tb_reset;
     int checks = 0;
 
     task automatic check_outputs;
-        logic [16:0] outputs;
-        outputs = {code, ovf, unf, valid, fine, cal_en, cal_busy};
+        logic [48:0] outputs;
+        outputs = {code, ovf, unf, valid, fine, cal_en, cal_busy, cal_p1, cal_n1, cal_p2, cal_n2};
         checks++;
-        for (int i = 0; i < 17; i++)
+        for (int i = 0; i < 49; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown++;
+    endtask
+
+    task automatic check_cycles(int cycles);
+        repeat (cycles) begin
+            @(posedge clk) #2 check_outputs();
+            @(negedge clk) #2 check_outputs();
+        end
     endtask
 
     initial begin
         #1 rst_n = 1'b0;
-        repeat (4) begin
-            @(posedge clk) #2 check_outputs();
-            @(negedge clk) #2 check_outputs();
-        end
+        check_cycles(4);
         @(negedge clk) begin
             comp = {7'b0001111, 2'b01, 2'b01, 2'b01, 6'b000111, 8'b00001111};
             rst_n = 1'b1;
         end
-        repeat (12) begin
-            @(posedge clk) #2 check_outputs();
-            @(negedge clk) #2 check_outputs();
-        end
+        check_cycles(12);
+
+        // reset again while the first measurement is running
+        wait (cal_en);
+        repeat (100) @(posedge clk);
+        @(negedge clk) rst_n = 1'b0;
+        check_cycles(2);
+        @(negedge clk) rst_n = 1'b1;
+        check_cycles(4);
+
+        // through the end of calibration
+        wait (!cal_busy);
+        check_cycles(12);
+
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", unknown);
         $finish;
