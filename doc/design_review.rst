@@ -37,8 +37,8 @@ First review
      - high
      - Each measurement cycles fine through its four values, W(0) = 0, the offset is used only
        inside each step, and the weight error is held to 0.1 LSB per step.
-     - Calibration sequencer (not built yet): its self-checking bench compares weights with
-       the model's true weights over several offsets and gain errors.
+     - ``logic_bench``: the sequencer on the model, weights against the model's true weights
+       over four cases of offsets and gain errors (doc/calibration.md).
    * - 3
      - In calibration, C1 had no switch to VCM and the bootstrap switch no enable, so the bottom
        plate of C1 floated and residues added up over conversions.
@@ -54,7 +54,8 @@ First review
      - Calibration waits 128 cycles, discards L + 2 outputs after each pattern change, and
        valid stays low for L cycles. The converter bench holds each pattern for two
        conversions and reads the second.
-     - Calibration sequencer (not built yet); ``logic_reset`` for valid after reset.
+     - ``logic_bench`` (valid through and after calibration, a reset in mid-calibration);
+       ``logic_reset`` (no unknown output through the same reset).
    * - 5
      - The redundancy budget left out network attenuation, network noise and MDAC offset, and
        reached 74 to 78 mV against 71 mV at 1.14 V.
@@ -119,8 +120,9 @@ Second review
      - mdac1 takes separate ph1 and ph2 patterns for each side and changes from one to the
        other on its own ph1d, after ph1e has released the summing nodes. The logic only has to
        present both patterns.
-     - The converter bench's weight measurement drives both patterns through the port. A half
-       step driven by the calibration sequencer comes with the sequencer.
+     - The converter bench's weight measurement drives both patterns through the port.
+       ``logic_bench`` runs the sequencer's half steps on the model; the sequencer's own
+       patterns have not been run on transistors.
    * - 12
      - No transistor bench samples a 9.3 MHz input, and the model has no sampling skew or
        switch distortion. 500 ps of skew costs 20 mV at 9.3 MHz, and a tracking error of 1 LSB
@@ -222,7 +224,7 @@ was reviewed again. Findings 21 and 22 bear on the calibration sequencer and the
      - medium
      - The logic fault will be a slip that the bench can see, such as the offset subtracted
        once where a step needs it twice.
-     - The calibration sequencer's fault, with the sequencer.
+     - ``tests/faults/calibration_offset_once.patch``, which fails ``logic_bench``.
    * - 22
      - At the kit's MIM matching the uncalibrated model meets the DNL row for nine seeds in ten,
        so a failing uncalibrated case would mean choosing a seed.

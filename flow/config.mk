@@ -20,3 +20,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 export USE_FILL = 1
+
+# routing tracks on the cells' grid, and a lighter global route, which cut routing time
+export MAKE_TRACKS   = $(NAIADC_FLOW)/tracks.tcl
+export FASTROUTE_TCL = $(NAIADC_FLOW)/fastroute.tcl

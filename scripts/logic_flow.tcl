@@ -25,6 +25,11 @@ proc fail {text} {
 if {![info exists env(FLOW_HOME)] || ![file isfile $env(FLOW_HOME)/Makefile]} {
     fail "no OpenROAD flow at FLOW_HOME"
 }
+# the flow writes a .local folder under HOME, so a run without one gets its own
+if {![info exists env(HOME)] || $env(HOME) eq ""} {
+    set env(HOME) [file join $dir home]
+    file mkdir $env(HOME)
+}
 set cores [expr {[info exists env(NUM_CORES)] ? $env(NUM_CORES) : [exec nproc]}]
 
 set make [list make -C $work -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=$root/flow/config.mk \
@@ -48,8 +53,9 @@ set counts [regexp -all -inline -line {^\[INFO DRT-0199\]\s+Number of violations
 if {[llength $counts] == 0} { fail "no violation count in the routing log" }
 set violations [lindex $counts end]
 
-# Slack at each library corner on the extracted parasitics. The constraint file carries the
-# 5 % derate, and it is set again here so that the figures never go without it.
+# Slack at each library corner on the extracted parasitics, the worst over every path group.
+# The constraint file carries the 5 % derate, and it is set again here so that the figures
+# never go without it.
 set sta [file join $dir sta.tcl]
 set fh [open $sta w]
 puts $fh "read_db $results/6_final.odb
@@ -62,8 +68,11 @@ set_timing_derate -late 1.05
 read_spef $results/6_final.spef
 set_propagated_clock \[all_clocks\]
 foreach corner {slow fast} {
-    puts \"slack \$corner setup \[sta::format_time \[sta::worst_slack_corner \[sta::find_corner \$corner\] max\] 4\]\"
-    puts \"slack \$corner hold \[sta::format_time \[sta::worst_slack_corner \[sta::find_corner \$corner\] min\] 4\]\"
+    foreach {check delay} {setup max hold min} {
+        puts \"begin \$corner \$check\"
+        report_checks -path_delay \$delay -scenes \$corner -format slack_only -digits 4
+        puts \"end \$corner \$check\"
+    }
 }
 exit"
 close $fh
@@ -76,10 +85,15 @@ close $fh
 
 foreach corner {slow fast} {
     foreach check {setup hold} {
-        if {![regexp -line "^slack $corner $check (\\S+)$" $log -> value] || ![string is double -strict $value]} {
-            fail "no $check slack at the $corner corner"
+        if {![regexp "begin $corner $check\n(.*?)end $corner $check" $log -> report]} {
+            fail "no $check report at the $corner corner"
         }
-        set slack($corner,$check) $value
+        set values {}
+        foreach {line group value} [regexp -all -inline -line {^(\S+)\s+(-?[0-9.]+)$} $report] {
+            lappend values $value
+        }
+        if {[llength $values] == 0} { fail "no $check slack at the $corner corner" }
+        set slack($corner,$check) [tcl::mathfunc::min {*}$values]
     }
 }
 

@@ -22,7 +22,9 @@ sum.
 | cal_en, calp1_*, caln1_*, calp2_*, caln2_* | in | calibration port: cal_en and the P and N thermometers of the stage-1 DAC in ph1 and ph2 |
 
 The logic, naiadc_digital, takes clk, rst_n, c0..c26 and the weight-load port (weight_we,
-weight_addr, weight_data in quarter LSB) and returns code[9:0], ovf, unf, valid and fine[1:0].
+weight_addr, weight_data in quarter LSB) and returns code[9:0], ovf, unf, valid and fine[1:0],
+with cal_busy and the calibration port (cal_en and the four pattern bytes cal_p1, cal_n1,
+cal_p2, cal_n2) for stage 1.
 
 ## Operation
 
@@ -44,6 +46,10 @@ pattern until ph1d falls and the ph2 pattern after it. The select cell beside md
 (mdac1_select) owns that changeover, so the logic only presents both patterns. A half step puts both sides on code d in ph1 and one side
 on d + 1 in ph2, which keeps the residue near Vref/2.
 
+After reset the logic calibrates itself in 230 us (4599 cycles), with cal_busy high and valid
+low, and then stores the nine weights. A weight written through the load port ends
+calibration at once. doc/calibration.md describes the sequence.
+
 ## Results
 
 The table of results, with the run that made each figure, is in the README. The corners are
@@ -60,5 +66,5 @@ the run's record.
 Everything not met yet, from the specification and from the plan's block budgets, is listed
 with its figure in `signoff/pending`. The main ones are the CPU of the converter bench, the
 converter record at ss_cold, which stops with "timestep too small" from both of its starts
-on the extracted mdac1, and the parts not built yet: the real-number model, the calibration
-sequencer and the logic's stock flow.
+on the extracted mdac1, and the real-number model, which was not built yet when this page
+was last brought up to date.
