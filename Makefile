@@ -6,12 +6,12 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sym)))
 
-.PHONY: all views netlist layout cosim convert test signoff check crossings clean
+.PHONY: all views netlist layout cosim model convert test signoff check crossings clean
 
 # every view, then one conversion at the typical corner
 all: convert
 
-views: netlist cosim build/mdac1/mdac1.spice layout
+views: netlist cosim model build/mdac1/mdac1.spice layout
 
 netlist: $(LEAVES:%=build/xschem/%.spice)
 
@@ -51,6 +51,18 @@ build/cosim/naiadc_digital_cosim.so: rtl/naiadc_digital_cosim.sv rtl/naiadc_digi
 	sed -n 2p build/cosim/naiadc_digital_cosim_obj_dir/inputs.h | grep -q 'VL_DATA(,sense,28,0)'
 	test "$$(grep -c VL_DATA build/cosim/naiadc_digital_cosim_obj_dir/inputs.h)" = 2
 	test -f $@
+
+# the real-number model with the logic, in Verilator
+MODEL_SOURCES := model/naiadc_model_pkg.sv model/naiadc_stage1.sv model/naiadc_stage2.sv \
+	model/naiadc_stage_1p5.sv model/naiadc_flash.sv model/naiadc_model.sv
+
+model: build/model/bench
+
+build/model/bench: $(MODEL_SOURCES) rtl/naiadc_digital.sv model/naiadc_model_bench.sv
+	rm -rf build/model/obj_dir $@ && mkdir -p build/model
+	verilator --binary -j 2 -O2 -Wno-fatal -Wno-lint -Wno-style --Mdir build/model/obj_dir \
+	    --top-module naiadc_model_bench $^ -o bench > build/model/verilator.log 2>&1
+	cp build/model/obj_dir/bench $@
 
 convert: views
 	signoff sim signoff/naiadc.toml converter --corner tt
