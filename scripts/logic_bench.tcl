@@ -46,13 +46,14 @@ foreach file {naiadc_model_pkg naiadc_stage1 naiadc_stage2 naiadc_stage_1p5 naia
 }
 lappend sources $root/rtl/naiadc_digital.sv $root/tests/digital/tb_logic_bench.sv
 
-set build [file join $dir verilator]
-file delete -force $build
-if {[catch {exec verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -O2 \
-        --top-module tb_logic_bench -Mdir $build {*}$sources >& $dir/build.log} err]} {
-    fail "verilator failed, see $dir/build.log"
+# Icarus rather than Verilator: Verilator 5.046 reads the model's flash shift for fine = 2
+# and 3 as a whole LSB too high (doc/failures/model_fine_shift_verilator.md).
+set image [file join $dir bench.vvp]
+file delete -force $image
+if {[catch {exec iverilog -g2012 -o $image {*}$sources >& $dir/build.log} err]} {
+    fail "iverilog failed, see $dir/build.log"
 }
-if {![file executable $build/Vtb_logic_bench]} { fail "verilator built no bench" }
+if {![file exists $image]} { fail "iverilog built no bench" }
 
 set failures 0
 foreach {name parameters reset_at} $cases {
@@ -61,7 +62,7 @@ foreach {name parameters reset_at} $cases {
     foreach {key value} [concat $common $parameters] { puts $fh "$key $value" }
     close $fh
 
-    if {[catch {exec $build/Vtb_logic_bench +params=$file +reset_at=$reset_at 2>@1} log]} {
+    if {[catch {exec vvp -n $image +params=$file +reset_at=$reset_at 2>@1} log]} {
         fail "case $name did not run: $log"
     }
     set fh [open [file join $dir $name.log] w]
