@@ -92,3 +92,14 @@ within 0.1 LSB per step of the model's, and the stored weight may differ by a fu
 | offset_down | -10 | 20 | DAC -0.5 LSB per step | none |
 | low_gain | 30 | 5 | stage-1 OTA 60 dB | none |
 | low_gain_reset | -5 | -30 | stage-1 OTA 60 dB | 1500 cycles into measuring |
+
+## Results
+
+In `signoff sim signoff/naiadc.toml logic_bench --corner tt` at commit bcd47e7, all four
+cases passed (failures = 0, 11 s of CPU). The unrounded weights were within 0.072 LSB per
+step of the model's true weights in every case, and the stored weights within 0.31 LSB
+(offset_up, W(3), against 0.3 + 0.125 LSB allowed). In the reset case calibration ended
+311.5 us after the first reset was released, against 230 us for a run without a reset.
+
+The same bench on a scratch copy with tests/faults/calibration_offset_once.patch applied
+gave failures = 65.
