@@ -97,13 +97,15 @@ module naiadc_model_bench;
             if (guard > 20000) $fatal(1, "bench: calibration did not end within 20000 cycles");
         end
 
-        // weights as calibrated and as drawn, in LSB
+        // weights as calibrated and as drawn, in LSB; the drawn ones as the back end reads
+        // them, scaled by stage 2's own gain
         if ($value$plusargs("weights_out=%s", weights_file)) begin
             handle = $fopen(weights_file, "w");
             if (handle == 0) $fatal(1, "bench: cannot write %s", weights_file);
             $fdisplay(handle, "# code calibrated_lsb true_lsb");
             for (int d = -4; d <= 4; d++)
-                $fdisplay(handle, "%0d %.4f %.4f", d, digital.weight[d + 4] / 4.0, model.stage1.true_weight[d + 4]);
+                $fdisplay(handle, "%0d %.4f %.4f", d, digital.weight[d + 4] / 4.0,
+                          model.stage1.true_weight[d + 4] * model.stage2.gain / 4.0);
             $fclose(handle);
         end
 

@@ -16,6 +16,7 @@ module naiadc_stage2 (
     real half [0:11];
     real threshold_offset [0:5];
     real offset;
+    real gain;
     longint unsigned noise_state;
 
     // comparator bit driving each P half (C2a C2b C3a C3b C4a C4b); the N half of the same
@@ -42,6 +43,8 @@ module naiadc_stage2 (
         state = next(stream(STAGE, 3));
         offset = 1.0e-3 * (offset_mv[STAGE] + offset_sigma_mv[STAGE] * gaussian(state));
         noise_state = stream(STAGE, 4);
+        gain = (side_output(0, 0.5, 6'b000111) - side_output(1, -0.5, 6'b000111))
+             - (side_output(0, 0.0, 6'b000111) - side_output(1, 0.0, 6'b000111));
         bits = 6'b000111;
         residue = 0.0;
     end
