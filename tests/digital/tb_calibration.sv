@@ -1,6 +1,4 @@
-// Calibration testbench for naiadc_digital on an ideal pipeline with stage-1 DAC errors, a
-// stage offset, a back-end gain error and thermal noise. The weights that the sequencer
-// stores must match the true ones within 0.1 LSB per step.
+// Calibration of naiadc_digital on an ideal pipeline with stage-1 errors and noise
 `timescale 1ns/1ps
 
 module tb_calibration;

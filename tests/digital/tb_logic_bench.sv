@@ -1,6 +1,4 @@
-// Calibration bench: naiadc_digital on the real-number model. The sequencer calibrates from
-// reset, its weights are compared with the model's true stage-1 weights, and then the input
-// is driven to both overranges.
+// Calibration bench: naiadc_digital on the real-number model
 `timescale 1ns/1ps
 
 module tb_logic_bench;

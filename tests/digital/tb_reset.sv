@@ -1,6 +1,4 @@
-// Reset test for naiadc_digital: every output must be known from the first clock edge
-// under reset, with the comparator inputs unknown, and stay known once inputs are driven,
-// through a reset in the middle of calibration and after calibration ends.
+// Reset test for naiadc_digital: no unknown output bit from the first edge under reset
 `timescale 1ns/1ps
 
 module tb_reset;
