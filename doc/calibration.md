@@ -39,18 +39,19 @@ step, so a stage offset changes no weight.
 
 ## Timing
 
-The sequencer runs on the rising edge. The four pattern bytes and cal_en change together on
-the edge that ends a measurement, and mdac1's select cell switches from the ph1 to the ph2
+The sequencer runs on the rising edge. The four pattern bytes change on the edge that ends a
+measurement, cal_en on the edges that end the wait and the last measurement, and mdac1's select cell switches from the ph1 to the ph2
 pattern on its own ph1d. A pattern that changes at a rising edge first reaches the conversion
 sampled at the end of the ph1 that follows that edge, and that conversion leaves the logic
 five edges later. Seven outputs are discarded, so the first one summed was sampled three
 cycles after the first conversion to see the new pattern. One output fewer would change no
-weight (the design review, finding 21).
+weight (doc/design_review.rst, case 21).
 
 cal_busy is high from reset until the last measurement ends. valid stays low throughout and
-for L = 5 cycles after, until the first conversion sampled with cal_en low leaves the logic.
+for the L = 5 codes after, so the first valid code is that of the conversion sampled in the
+second ph1 with cal_en low.
 
-A write on the weight-load port ends calibration at once: cal_busy and cal_en fall on that
+A write on the weight-load port ends calibration at once. cal_busy and cal_en fall on that
 edge, the written weight is stored, and the sequencer stores nothing more. Weights that
 calibration had not reached keep their reset values (128 d LSB). The converter bench writes
 its own eight measured weights in the first cycles after reset, so it never sees the
@@ -74,9 +75,10 @@ the calibration port itself.
 
 | Test | What it checks |
 |---|---|
-| logic_bench (scripts/logic_bench.tcl) | calibration on the real-number model in Verilator, four cases, stored weights against the model's true weights, a reset in mid-calibration, valid and cal_en, both overranges |
+| logic_bench (scripts/logic_bench.tcl) | calibration on the real-number model in Icarus, four cases, stored weights against the model's true weights, a reset in mid-calibration, valid and cal_en, both overranges |
 | logic_reset | no unknown output bit under reset, after it, through a reset in mid-calibration and after calibration ends (68 checks of 49 bits) |
 | tests/digital/tb_calibration.sv (pytest) | the sequencer on an ideal pipeline with unequal DAC steps, offset, back-end gain and noise, and the same bench catching the offset taken once |
+| tests/test_logic_bench.py | one logic_bench case, a reading's sign and the weight scale slipped in a copy of the logic, and garbled parameter files |
 | tests/faults/calibration_offset_once.patch | the planted fault, caught by logic_bench |
 
 The model bench cases put offsets on stage 1 and stage 2 of unequal size in both orders, a
@@ -99,7 +101,7 @@ In `signoff sim signoff/naiadc.toml logic_bench --corner tt` at commit bcd47e7, 
 cases passed (failures = 0, 11 s of CPU). The unrounded weights were within 0.072 LSB per
 step of the model's true weights in every case, and the stored weights within 0.31 LSB
 (offset_up, W(3), against 0.3 + 0.125 LSB allowed). In the reset case calibration ended
-311.5 us after the first reset was released, against 230 us for a run without a reset.
+311.5 us into the run, against 230 us in a run without a second reset.
 
 The same bench on a scratch copy with tests/faults/calibration_offset_once.patch applied
 gave failures = 65.
