@@ -66,5 +66,4 @@ the run's record.
 Everything not met yet, from the specification and from the plan's block budgets, is listed
 with its figure in `signoff/pending`. The main ones are the CPU of the converter bench, the
 converter record at ss_cold, which stops with "timestep too small" from both of its starts
-on the extracted mdac1, and the real-number model, which was not built yet when this page
-was last brought up to date.
+on the extracted mdac1.
