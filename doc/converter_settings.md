@@ -38,9 +38,34 @@ the extracted mdac1, trtol 14 stopped the record at tt 162.8 ns into a run from 
 and 212.8 ns into one from the held state, so the record keeps trtol 7. At trtol 25 the
 schematic record stopped at 188 ns.
 
-## Not made
+## Old and new settings on the same record
 
-The comparison the plan asks for, one run at tt with the old and the new settings over the
-whole record with both code lists, was started twice and not finished: the first pair lost
-its new-settings run when the CMFB reference capacitor went in, and the second when trtol 14
-stopped on the extracted mdac1. It stays on signoff/pending.
+Both runs are `signoff sim signoff/naiadc.toml converter --corner tt` of b0645ed on the
+schematic, with mdac1's wire estimate. The new settings are the bench as it stands (held
+start, counted from the third conversion, trtol 7). The old run sets
+CONVERTER_SETTINGS=first_landing, which runs the record as the first landing did: from zero
+volts with uic, counted from the eighth conversion, and with the trtol of 1 that the XSPICE
+devices impose. The weight deck is the same in both, and it gave the same nine weights to the
+third decimal, so the two records differ only in their settings.
+
+| tt, schematic, b0645ed | Old settings | New settings |
+|---|---|---|
+| Record CPU | 3531 s | 1469 s |
+| Whole bench CPU (state, weights, record) | 3791 s | 1727 s |
+| Stage-1 output common mode at the first counted conversion | +21.7 mV | +3.5 mV |
+| Code error after best-fit gain and offset | 0.584 LSB | 0.596 LSB |
+| Codes that differ, of 16 | | none |
+| Largest change of the stage-1 residue at the end of ph2 | | 0.057 mV |
+| Largest change of the stage-2 residue at the end of ph1 | | 0.194 mV |
+| Largest change of the sampled input | | 0.013 LSB |
+
+Both code lists are 308, 144, 37, 2, 44, 158, 325, 521, 715, 879, 986, 1021, 979, 865, 698
+and 502. The residues were read at the same 16 instants of the sine in both runs, and a
+stage-1 LSB is 4.7 mV at the stage-1 output, so the new settings move them by about 0.01 LSB.
+The code error differs by 0.012 LSB because the sampled inputs differ by up to 0.013 LSB,
+which comes from the sampling instant of each run. The machine ran four to six other
+simulations during both runs.
+
+A trial of trtol 14 with one conversion fewer, on the same circuits, ran through at ff_cold
+(1.219 LSB, record 1498 s) but stopped at tt and ss_hot (doc/attempts/converter_cpu), so the
+record keeps trtol 7.
