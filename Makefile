@@ -60,7 +60,7 @@ model: build/model/bench
 
 build/model/bench: $(MODEL_SOURCES) rtl/naiadc_digital.sv model/naiadc_model_bench.sv
 	rm -rf build/model/obj_dir $@ && mkdir -p build/model
-	verilator --binary -j 2 -O2 -Wno-fatal -Wno-lint -Wno-style --Mdir build/model/obj_dir \
+	verilator --binary -j 1 -O2 -Wno-fatal -Wno-lint -Wno-style --Mdir build/model/obj_dir \
 	    --top-module naiadc_model_bench $^ -o bench > build/model/verilator.log 2>&1
 	cp build/model/obj_dir/bench $@
 

@@ -30,7 +30,7 @@ module naiadc_flash (
     // steered units. Stage 5 keeps the flash input above it but for errors.
     always @(posedge clk) begin
         real shift;
-        shift = (fine[1] * 2 + fine[0]) / 16.0 * vref();
+        shift = real'(fine) / 16.0 * vref();
         for (int i = 0; i < 7; i++)
             bits[i] <= vin >= (i - 3) / 4.0 * vref() - (i == 0 ? 0.0 : shift) + threshold_offset[i];
     end

@@ -35,6 +35,13 @@ module naiadc_model_bench;
         .code, .ovf, .unf, .valid, .fine, .cal_en, .cal_busy, .cal_p1, .cal_n1, .cal_p2, .cal_n2
     );
 
+    // weights as the sequencer works them out, before the register rounds them to 1/4 LSB
+    real measured [0:8];
+    initial for (int i = 0; i < 9; i++) measured[i] = 128.0 * (i - 4);
+    always @(posedge clk)
+        if (rst_n && digital.cal_store && !weight_we)
+            measured[digital.cal_address] = digital.measurement == 0 ? 0.0 : digital.step_total / 256.0;
+
     // record settings
     string codes_file, weights_file, weights_mode;
     int samples, cycles, handle;
@@ -97,15 +104,16 @@ module naiadc_model_bench;
             if (guard > 20000) $fatal(1, "bench: calibration did not end within 20000 cycles");
         end
 
-        // weights as calibrated and as drawn, in LSB; the drawn ones as the back end reads
-        // them, scaled by stage 2's own gain
+        // weights in LSB: stored, as measured and as drawn. Loaded weights stand for both of
+        // the first two.
         if ($value$plusargs("weights_out=%s", weights_file)) begin
             handle = $fopen(weights_file, "w");
             if (handle == 0) $fatal(1, "bench: cannot write %s", weights_file);
-            $fdisplay(handle, "# code calibrated_lsb true_lsb");
+            $fdisplay(handle, "# code stored_lsb measured_lsb true_lsb");
             for (int d = -4; d <= 4; d++)
-                $fdisplay(handle, "%0d %.4f %.4f", d, digital.weight[d + 4] / 4.0,
-                          model.stage1.true_weight[d + 4] * model.stage2.gain / 4.0);
+                $fdisplay(handle, "%0d %.4f %.4f %.4f", d, digital.weight[d + 4] / 4.0,
+                          weights_mode == "sequencer" ? measured[d + 4] : digital.weight[d + 4] / 4.0,
+                          model.stage1.true_weight[d + 4]);
             $fclose(handle);
         end
 

@@ -8,9 +8,10 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEM
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set temp $env(SIGNOFF_TEMP)
+# the model and the logic in Verilator, built here when a copy of the tree lacks them
 set bench $root/build/model/bench
-if {![file exists $bench]} {
-    puts stderr "model: $bench is missing, run make model first"; exit 2
+if {[catch {exec make -s model >& $dir/make_model.log} err] || ![file exists $bench]} {
+    puts stderr "model: make model failed, see $dir/make_model.log"; exit 2
 }
 
 set vref [expr {$vdd / 2.0}]
@@ -337,8 +338,10 @@ foreach {prefix params weights extra} $cases {
         set figures(${prefix}$name) [figure $result $name ${prefix}histogram]
     }
 }
+# after calibration: the sequencer's measured weights, and the same rounded to 1/4 LSB as stored
 set result [steps tone]
 set figures(step_error_after_lsb) [figure $result step_error_lsb weights]
+set figures(step_error_after_stored_lsb) [figure $result stored_step_error_lsb weights]
 set result [steps uncal_tone]
 set figures(step_error_before_lsb) [figure $result step_error_lsb weights]
 

@@ -12,7 +12,10 @@ class WeightError(ValueError):
 
 
 def read_weights(path):
-    """Read 'code calibrated_lsb true_lsb' lines for the codes -4 to 4, in order."""
+    """Read 'code stored_lsb measured_lsb true_lsb' lines for the codes -4 to 4, in order.
+
+    Returns the stored, measured and true weights.
+    """
     rows = []
     try:
         with open(path) as handle:
@@ -21,21 +24,20 @@ def read_weights(path):
                 if not text:
                     continue
                 fields = text.split()
-                if len(fields) != 3:
-                    raise WeightError(f"{path}:{number}: expected 3 fields, got {len(fields)}")
+                if len(fields) != 4:
+                    raise WeightError(f"{path}:{number}: expected 4 fields, got {len(fields)}")
                 try:
-                    rows.append((int(fields[0]), float(fields[1]), float(fields[2])))
+                    rows.append((int(fields[0]), float(fields[1]), float(fields[2]), float(fields[3])))
                 except ValueError as err:
                     raise WeightError(f"{path}:{number}: {err}") from None
     except OSError as err:
         raise WeightError(str(err)) from None
     if [row[0] for row in rows] != list(range(-4, 5)):
         raise WeightError(f"{path}: expected the codes -4 to 4 in order")
-    calibrated = np.array([row[1] for row in rows])
-    true = np.array([row[2] for row in rows])
-    if not (np.all(np.isfinite(calibrated)) and np.all(np.isfinite(true))):
+    table = np.array([row[1:] for row in rows])
+    if not np.all(np.isfinite(table)):
         raise WeightError(f"{path}: a weight is not a number")
-    return calibrated, true
+    return table[:, 0], table[:, 1], table[:, 2]
 
 
 def step_error(calibrated, true):
@@ -50,12 +52,14 @@ def main(argv=None):
     parser.add_argument("weights")
     args = parser.parse_args(argv)
     try:
-        error, step = step_error(*read_weights(args.weights))
+        stored, measured, true = read_weights(args.weights)
     except WeightError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
+    error, step = step_error(measured, true)
     print(f"step_error_lsb = {error:.4f}")
     print(f"step_error_from_code = {step}")
+    print(f"stored_step_error_lsb = {step_error(stored, true)[0]:.4f}")
     return 0
 
 
