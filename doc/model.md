@@ -1,0 +1,88 @@
+# Real-number model
+
+The model in model/ is the converter written as its equations in SystemVerilog, one module a
+stage. It carries real voltages from stage to stage and hands the logic the same 27 comparator
+bits, on the same clock edges, as the transistor converter, so naiadc_digital runs on it
+unchanged. We use it for the records that are too long for transistors: the power-up
+calibration, the 9.3 MHz spectrum and the sine histogram.
+
+## Stages
+
+| Module | Samples on | What it models |
+|---|---|---|
+| naiadc_stage1 | falling clock edge (ph1e) | bootstrapped tracking of both inputs, eight comparators through their networks, the domain-extended MDAC with its nine codes and the calibration patterns |
+| naiadc_stage2 | rising edge (ph2e) | six comparators, the 2.5-bit MDAC with its six DAC halves |
+| naiadc_stage_1p5 | falling (stages 3, 5) or rising (stage 4) | two comparators at plus and minus Vref/4, gain two |
+| naiadc_flash | rising edge | seven comparators at j Vref/4, all but the lowest lowered by fine Vref/16 |
+
+Each MDAC is solved per side as a charge balance. In ph1 the bottom plates of C1 and of the DAC
+halves hold the input (in calibration, VCM on C1 and the ph1 pattern's levels on the halves). In
+ph2 C1 sits across the amplifier and every half takes its level, and the summing node is off
+by the output over the OTA gain. The two sides are subtracted. The result is then settled over
+the amplification window, slewing first if the step calls for more than the slew rate times
+the time constant, and clipped at plus and minus Vref because the next stage reads nothing
+beyond. Every capacitor instance of the netlist (C1 is one instance of two units) gets its own
+draw at the kit's MIM matching. Each comparator gets the corner's systematic offset plus a draw
+at 15 mV, and each MDAC an offset draw at 2.33 mV referred to its input.
+
+The front end tracks each input through a first-order network whose time constant depends on
+that input's distance from VCM, and the comparator networks track with the same constant plus
+the measured skew. Between two changes of vin the input is taken as a straight line, so a
+testbench that only steps vin once a period gets the tracking lag of the chord. Our bench steps
+vin every 0.2 ns over the last 2 ns before each sampling instant.
+
+Note that the lowest flash threshold has no fine shift, as in flash3, whose network for it has
+no steered units.
+
+## Parameters
+
+The model reads `+params=FILE`, one `name value` a line, at time 0. A missing file or an
+unknown name stops the simulation. Without `+params` every value below is ideal: no mismatch,
+noise or offset, 200 dB of OTA gain and instant settling. Note that the ideal, noiseless
+model puts calibration readings exactly on back-end thresholds, where round-off decides them,
+so calibration should be run with noise.
+
+| Name | Meaning |
+|---|---|
+| vdda, seed | supply (Vref is half of it) and the seed of every draw |
+| mim_sigma_pct_um | MIM matching, sigma of a capacitor in percent times the square root of its area in um^2 |
+| sN_unit_um | side of stage N's unit capacitor |
+| sN_ota_gain_db, sN_sum_parasitic_ff, sN_unit_ff | OTA open-loop gain and summing-node parasitic for the feedback factor |
+| sN_tau_ns, sN_slew_v_per_ns, sN_window_ns | settling time constant, differential slew rate and amplification window (22 ns) |
+| sN_offset_mv, sN_offset_sigma_mv | MDAC offset referred to its input, systematic and random |
+| comparator_offset_mv, comparator_sigma_mv | comparator offset through its network, systematic and random |
+| sample_tau_ps, sample_tau_slope_per_v, sample_tau_curve_per_v2 | tracking time constant and its first and second order change with the input |
+| comparator_skew_ps | extra lag of the comparator networks behind the MDAC |
+| noise_s1_uv, noise_backend_uv | input-referred noise of stage 1 and of the back end |
+| s1_dac_error_lsb | error added to every stage-1 step, for the known-error case |
+
+## Model bench
+
+scripts/model.tcl characterises the blocks at the corner, writes the parameter file and runs
+build/model/bench (the model with naiadc_digital in Verilator, from `make model`). Each run
+calibrates through the sequencer and records one sine. The characterisation takes:
+
+- the stage-1 amplifier in mdac1_loop's circuit (mdac1 at its stage-2 load): OTA gain at 1 kHz,
+  output noise from .noise in the amplifying phase, and time constant and slew rate from a step
+  of half C3 (codes 0 to 1, a step of Vref);
+- the back-end amplifiers in their loop decks: gain, crossover (for the time constant) and
+  output noise. The step transient stopped there at its first time point, so the back end has
+  no slew limit;
+- the sampling front end: stage 1's bootstrap drivers, C1, the DAC halves on their slaves and the
+  eight threshold networks with the clock generator, tracking a -1 dBFS 9.3 MHz sine for
+  320 ns. scripts/front_end_fit.py fits the plates' lag against the source's slope;
+- the comparator offset bench without mismatch, for the systematic offset;
+- the unit capacitors from the netlists, and the MIM matching from the kit: cap_cmim scales
+  every instance by 1 + N(0, 0.01) / sqrt(w l / um^2) (parameter cap_carea_mm in
+  libs.tech/ngspice/models/capacitors_mod_mismatch.lib of ihp-sg13g2), that is 1 % um.
+
+The noise figures are estimates, because ngspice has no periodic noise analysis. Each stage's
+kT/C (both sides) and its amplifier's output noise over its gain are referred to the input.
+
+The bench prints the calibrated figures that the rows read (sndr_db, dnl_max_lsb,
+dnl_min_lsb), the same with the ideal weights loaded (uncal_) and with fine held at 0 (fine0_),
+and the worst stage-1 step error against the drawn weights, before and after calibration. After
+calibration it takes the sequencer's measured weights, and beside them the stored ones, which
+the register rounds to 1/4 LSB. The known-error case adds 1 LSB to every stage-1 step
+(s1_dac_error_lsb) and prints its DNL with the ideal weights (known_uncal_) and calibrated
+(known_). cpu_s is the CPU of the script and of everything it ran.
