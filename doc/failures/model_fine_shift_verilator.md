@@ -11,3 +11,7 @@ With the shift written as real'(fine) / 16.0 Vref in a scratch copy, every logic
 passed, with weight errors within 0.08 LSB. The model as committed (96a1085) still gave
 43 failures under Verilator, so logic_bench now runs in Icarus, where the same model and
 cases pass. The fix of the expression belongs to the model, whose own bench runs in Verilator.
+
+The model now takes the shift as real'(fine) / 16.0 Vref. With it the model bench gives the
+same codes and weights under Verilator and Icarus (a 4096-sample record with noise and
+mismatch, compared line by line).

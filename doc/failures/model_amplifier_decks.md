@@ -1,0 +1,16 @@
+# Model characterisation: the amplifier decks
+
+The model bench first ran the three loop benches as they are and a separate step deck on each.
+At tt the stage-1 pair took 133 s of CPU (55 s and 78 s), because every AC sweep and the
+transient repeat the operating point. One deck a stage with one AC point, one .noise and one
+transient brought stage 1 to about 50 s.
+
+In the mdac1 deck, .noise after an AC sweep aborted with "Too many iterations without
+convergence", and run first it converged. In the back-end loop decks it runs last, because
+ngspice numbers plots over all analyses (the integrated noise came out as noise9) and the deck
+refers to its AC sweeps as ac1 to ac8.
+
+The same step transient on the back-end loop decks (C2 from VREFN to VREFP) stopped at its
+first time point with "timestep too small" on vrefp, with gear or trapezoidal integration,
+reltol 1e-3 or 1e-4 and any maximum step tried. Those stages take their time constant from the
+loop crossover, 1 / (2 pi f), and have no slew limit in the model. This is open.
