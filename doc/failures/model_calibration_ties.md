@@ -5,5 +5,6 @@ under Verilator and 127.5 LSB under Icarus, where every step is 128. Each half s
 stage-1 residue at exactly plus or minus Vref/2, and the offset reading at exactly 0, so the
 back end's comparators see inputs exactly on their thresholds and floating-point round-off
 decides them. Comparators now decide high at equality, which matches the floor that the
-architecture assumes, and with 100 uV of input noise both simulators give 128 LSB steps. The
+architecture assumes. With 100 uV of input noise the two simulators gave the same codes, and
+Verilator (with 60 uV more in the back end) 128 LSB steps. The
 ideal parameter set is still not fit for calibration runs, and doc/model.md says so.
