@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sym)))
 
-.PHONY: all views netlist layout cosim model convert test signoff check crossings clean
+.PHONY: all views netlist layout cosim model model-sweeps convert test signoff check crossings clean
 
 # every view, then one conversion at the typical corner
 all: convert
@@ -63,6 +63,13 @@ build/model/bench: $(MODEL_SOURCES) rtl/naiadc_digital.sv model/naiadc_model_ben
 	verilator --binary -j 1 -O2 -Wno-fatal -Wno-lint -Wno-style --Mdir build/model/obj_dir \
 	    --top-module naiadc_model_bench $^ -o bench > build/model/verilator.log 2>&1
 	cp build/model/obj_dir/bench $@
+
+# longer model sweeps (SNDR against frequency, amplitude and 20 mismatch seeds) from the
+# parameter file of a model bench run, recorded in doc/model_sweeps.md
+MODEL_PARAMS ?= build/signoff/naiadc.sim.model/spec/model/tt/params.txt
+
+model-sweeps: model
+	tclsh scripts/model_sweeps.tcl $(MODEL_PARAMS) doc/model_sweeps.md
 
 convert: views
 	signoff sim signoff/naiadc.toml converter --corner tt

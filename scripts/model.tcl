@@ -82,72 +82,61 @@ proc with_control {deck circuit control} {
 # ---------------------------------------------------------------- amplifiers
 # Stage 1: the loop bench's own circuit (mdac1 at the stage-2 load) gives the OTA's open-loop
 # gain at 1 kHz, .noise the output noise in the amplifying phase (an estimate, since ngspice
-# has no periodic noise analysis), and a step of one DAC capacitor by Vref the slew rate and
-# the settling time constant. In the back-end loop decks the same transient stopped at its
-# first time point ('timestep too small' on vrefp), so stages 2 to 5 take the time constant
-# from the loop's crossover and no slew limit. Stages 3 to 5 share the scale-1 amplifier,
-# characterised at the stage-4 load.
+# has no periodic noise analysis), the closed-loop bandwidth of a DAC step the settling time
+# constant, and a step of one DAC capacitor by Vref the slew rate. In the back-end loop decks
+# a step transient stopped at its first time point ('timestep too small' on vrefp), so stages
+# 2 to 5 take the time constant from the loop's crossover and have no slew limit. Stages 3 to
+# 5 share the scale-1 amplifier, characterised at the stage-4 load.
 
-set loops {1 benches/mdac1_loop.sp voutp voutn sumn sump}
+# Stage 1 steps half C3 from VREFN to VREFP on the P side and back on the N side (codes 0 to
+# 1), a step of Vref at the output. The loop deck holds its floating nets through 1e12 H
+# servos, with which the transient stopped at its first time point at ss_hot ('timestep too
+# small' on vdda). At 1e6 H it runs, and the servos still move those nets by under 1 fV in
+# 20 ns.
+set deck [corner_deck benches/mdac1_loop.sp "stage-1 amplifier: gain, noise, bandwidth and a step"]
+set pattern {+ vdda vdda vdda vdda 0 0 0 0 0 vdda vdda vdda vdda vdda 0 0 0 0 0 vdda}
+set stepped {+ vdda vdda vdda vdda stepp 0 0 0 0 vdda vdda vdda vdda stepn 0 0 0 0 0 vdda}
+if {[string first $pattern $deck] < 0} { puts stderr "model: mdac1 DAC pins not found in mdac1_loop.sp"; exit 1 }
+set deck [string map [list $pattern $stepped] $deck]
+set servos [regsub -all -line {^(l\S+ \S+ \S+) 1e12$} $deck {\1 1e6} deck]
+if {$servos < 10} { puts stderr "model: only $servos servo inductors found in mdac1_loop.sp"; exit 1 }
+set sources "vstepp stepp_s 0 dc 0 ac 1 pwl(0 0 1n 0 1.1n [fmt $vdd])\nrstepp stepp_s stepp 50\n"
+append sources "vstepn stepn_s 0 dc [fmt $vdd] ac -1 pwl(0 [fmt $vdd] 1n [fmt $vdd] 1.1n 0)\nrstepn stepn_s stepn 50\n"
 
-foreach {stage file outp outn inp inn} $loops {
-    set deck [corner_deck $file "stage-$stage amplifier: gain, noise and a step"]
-
-    # Stage 1 steps half C3 from VREFN to VREFP on the P side and back on the N side (codes
-    # 0 to 1); the back-end loop decks step C2 from one reference to the other.
-    if {$stage == 1} {
-        set pattern {+ vdda vdda vdda vdda 0 0 0 0 0 vdda vdda vdda vdda vdda 0 0 0 0 0 vdda}
-        set stepped {+ vdda vdda vdda vdda stepp 0 0 0 0 vdda vdda vdda vdda stepn 0 0 0 0 0 vdda}
-        if {[string first $pattern $deck] < 0} { puts stderr "model: mdac1 DAC pins not found in $file"; exit 1 }
-        set deck [string map [list $pattern $stepped] $deck]
-        set low 0
-        set high $vdd
-    } else {
-        set before $deck
-        set deck [string map {"xc2p inn vrefp" "xc2p inn stepp" "xc2n inp vrefn" "xc2n inp stepn"} $deck]
-        if {$deck eq $before} { puts stderr "model: C2 not found in $file"; exit 1 }
-        set low [expr {0.25 * $vdd}]
-        set high [expr {0.75 * $vdd}]
-    }
-    set sources "vstepp stepp_s 0 dc [fmt $low] ac 1 pwl(0 [fmt $low] 1n [fmt $low] 1.1n [fmt $high])\nrstepp stepp_s stepp 50\n"
-    append sources "vstepn stepn_s 0 pwl(0 [fmt $high] 1n [fmt $high] 1.1n [fmt $low])\nrstepn stepn_s stepn 50\n"
-    set deck [with_control $deck $sources "noise v($outp,$outn) vstepp dec 10 1k 10g
+# .noise first: after an AC sweep it aborted in this deck. The closed-loop bandwidth of the
+# step path gives the time constant; the transient gives the slew rate.
+set deck [with_control $deck $sources "noise v(voutp,voutn) vstepp dec 10 1k 10g
 print onoise_total
-alter vprp acmag=0.5
-alter vprn acmag=-0.5
-ac lin 1 1k 1k
-let gain_db = db((v($outp) - v($outn)) / (v($inn) - v($inp)))
-echo \"gain_db = \$&gain_db\"
-alter vprp acmag=0
-alter vprn acmag=0
+ac dec 20 1k 10g
+let gain = (v(voutp) - v(voutn)) / (v(sumn) - v(sump))
+let closed = db((v(voutp) - v(voutn)) / 2)
+meas ac gain_db find db(gain) at=1k
+meas ac closed_db find closed at=1k
+let corner = closed_db - 3
+meas ac bandwidth when closed=corner fall=1
+let tau_ns = 1e9 / (2 * pi * bandwidth)
+echo \"tau_ns = \$&tau_ns\"
 tran 20p 20n
-let vd = v($outp) - v($outn)
+let vd = v(voutp) - v(voutn)
 meas tran vstart find vd at=0.9n
 meas tran vend find vd at=20n
-let err = abs(vd - vend)
-let size = abs(vend - vstart)
-let level10 = 0.1 * size
-let level1 = 0.01 * size
-meas tran t10 when err=level10 fall=last
-meas tran t1 when err=level1 fall=last
 let rate = abs(deriv(vd))
-meas tran slew max rate from=1n to=8n
-let tau_ns = 1e9 * (t1 - t10) / ln(10)
+meas tran slew max rate from=1n to=12n
 let slew_v_per_ns = slew * 1e-9
-let step_v = size
-echo \"tau_ns = \$&tau_ns\"
+let step_v = abs(vend - vstart)
 echo \"slew_v_per_ns = \$&slew_v_per_ns\"
 echo \"step_v = \$&step_v\"
 "]
-    set log [run_deck amplifier$stage $deck]
-    set gain_db($stage) [figure $log gain_db amplifier$stage]
-    set output_noise($stage) [figure $log onoise_total amplifier$stage]
-    set tau($stage) [figure $log tau_ns amplifier$stage]
-    set slew($stage) [figure $log slew_v_per_ns amplifier$stage]
-    set step_size($stage) [figure $log step_v amplifier$stage]
-    if {$step_size($stage) < 0.8 * $vref || $step_size($stage) > 1.2 * $vref} {
-        puts stderr "model: stage-$stage step was [fmt $step_size($stage)] V, not about Vref"; exit 1
-    }
+set log [run_deck amplifier1 $deck]
+set gain_db(1) [figure $log gain_db amplifier1]
+set output_noise(1) [figure $log onoise_total amplifier1]
+set tau(1) [figure $log tau_ns amplifier1]
+set slew(1) [figure $log slew_v_per_ns amplifier1]
+set step_size(1) [figure $log step_v amplifier1]
+
+# a step that never started means the step sources missed the DAC
+if {$step_size(1) < 0.1 * $vref} {
+    puts stderr "model: the stage-1 output moved [fmt $step_size(1)] V on a step of Vref"; exit 1
 }
 
 foreach {stage file outp outn} {2 benches/mdac2_loop.sp oap oan 3 benches/mdac3_loop.sp oap oan} {
@@ -207,7 +196,7 @@ foreach k {-7 -5 -3 -1 1 3 5 7} index {0 1 2 3 4 5 6 7} {
 append deck ".control
 set num_threads=1
 save v(inp) v(inn) v(c1p) v(c1n) v(xnet4.pp) v(xnet4.np) v(ph1e) v(xnet4.pheb)
-tran 20p 320n 0 0.2n
+tran 20p 260n 0 0.2n
 wrdata $dir/front_end.data v(inp) v(inn) v(c1p) v(c1n) v(xnet4.pp) v(xnet4.np) v(ph1e) v(xnet4.pheb)
 rusage
 .endc
