@@ -63,14 +63,15 @@ build/model/bench (the model with naiadc_digital in Verilator, from `make model`
 calibrates through the sequencer and records one sine. The characterisation takes:
 
 - the stage-1 amplifier in mdac1_loop's circuit (mdac1 at its stage-2 load): OTA gain at 1 kHz,
-  output noise from .noise in the amplifying phase, and time constant and slew rate from a step
-  of half C3 (codes 0 to 1, a step of Vref);
+  output noise from .noise in the amplifying phase, the time constant from the closed-loop
+  bandwidth of a DAC step, and the slew rate from a transient step of half C3 (codes 0 to 1, a
+  step of Vref at the output);
 - the back-end amplifiers in their loop decks: gain, crossover (for the time constant) and
   output noise. The step transient stopped there at its first time point, so the back end has
   no slew limit;
 - the sampling front end: stage 1's bootstrap drivers, C1, the DAC halves on their slaves and the
   eight threshold networks with the clock generator, tracking a -1 dBFS 9.3 MHz sine for
-  320 ns. scripts/front_end_fit.py fits the plates' lag against the source's slope;
+  260 ns. scripts/front_end_fit.py fits the plates' lag against the source's slope;
 - the comparator offset bench without mismatch, for the systematic offset;
 - the unit capacitors from the netlists, and the MIM matching from the kit: cap_cmim scales
   every instance by 1 + N(0, 0.01) / sqrt(w l / um^2) (parameter cap_carea_mm in
