@@ -91,7 +91,7 @@ proc with_control {deck circuit control} {
 # Stage 1 steps half C3 from VREFN to VREFP on the P side and back on the N side (codes 0 to
 # 1), a step of Vref at the output. The loop deck holds its floating nets through 1e12 H
 # servos, with which the transient stopped at its first time point at ss_hot ('timestep too
-# small' on vdda). At 1e6 H it runs, and the servos still move those nets by under 1 fV in
+# small' on vdda). At 1e6 H it runs, and the servos still move those nets by well under 1 nV in
 # 20 ns.
 set deck [corner_deck benches/mdac1_loop.sp "stage-1 amplifier: gain, noise, bandwidth and a step"]
 set pattern {+ vdda vdda vdda vdda 0 0 0 0 0 vdda vdda vdda vdda vdda 0 0 0 0 0 vdda}
