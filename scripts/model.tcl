@@ -82,8 +82,8 @@ proc with_control {deck circuit control} {
 # ---------------------------------------------------------------- amplifiers
 # Stage 1: the loop bench's own circuit (mdac1 at the stage-2 load) gives the OTA's open-loop
 # gain at 1 kHz, .noise the output noise in the amplifying phase (an estimate, since ngspice
-# has no periodic noise analysis), the closed-loop bandwidth of a DAC step the settling time
-# constant, and a step of one DAC capacitor by Vref the slew rate. In the back-end loop decks
+# has no periodic noise analysis), and a step of one DAC capacitor by Vref the settling time
+# constant and the slew rate. In the back-end loop decks
 # a step transient stopped at its first time point ('timestep too small' on vrefp), so stages
 # 2 to 5 take the time constant from the loop's crossover and have no slew limit. Stages 3 to
 # 5 share the scale-1 amplifier, characterised at the stage-4 load.
@@ -101,29 +101,35 @@ set deck [string map [list $pattern $stepped] $deck]
 set servos [regsub -all -line {^(l\S+ \S+ \S+) 1e12$} $deck {\1 1e6} deck]
 if {$servos < 10} { puts stderr "model: only $servos servo inductors found in mdac1_loop.sp"; exit 1 }
 set sources "vstepp stepp_s 0 dc 0 ac 1 pwl(0 0 1n 0 1.1n [fmt $vdd])\nrstepp stepp_s stepp 50\n"
-append sources "vstepn stepn_s 0 dc [fmt $vdd] ac -1 pwl(0 [fmt $vdd] 1n [fmt $vdd] 1.1n 0)\nrstepn stepn_s stepn 50\n"
+append sources "vstepn stepn_s 0 dc [fmt $vdd] pwl(0 [fmt $vdd] 1n [fmt $vdd] 1.1n 0)\nrstepn stepn_s stepn 50\n"
 
-# .noise first: after an AC sweep it aborted in this deck. The closed-loop bandwidth of the
-# step path gives the time constant; the transient gives the slew rate.
+# .noise first: after an AC sweep it aborted in this deck. The step's tail, from 10 % to 1 % of
+# the way left to its value at 20 ns, gives the time constant, and its fastest edge the slew rate.
 set deck [with_control $deck $sources "noise v(voutp,voutn) vstepp dec 10 1k 10g
 print onoise_total
-ac dec 20 1k 10g
-let gain = (v(voutp) - v(voutn)) / (v(sumn) - v(sump))
-let closed = db((v(voutp) - v(voutn)) / 2)
-meas ac gain_db find db(gain) at=1k
-meas ac closed_db find closed at=1k
-let corner = closed_db - 3
-meas ac bandwidth when closed=corner fall=1
-let tau_ns = 1e9 / (2 * pi * bandwidth)
-echo \"tau_ns = \$&tau_ns\"
+alter vprp acmag=0.5
+alter vprn acmag=-0.5
+ac lin 1 1k 1k
+let gain_db = db((v(voutp) - v(voutn)) / (v(sumn) - v(sump)))
+echo \"gain_db = \$&gain_db\"
+alter vprp acmag=0
+alter vprn acmag=0
 tran 20p 20n
 let vd = v(voutp) - v(voutn)
 meas tran vstart find vd at=0.9n
 meas tran vend find vd at=20n
+let err = abs(vd - vend)
+let size = abs(vend - vstart)
+let level10 = 0.1 * size
+let level1 = 0.01 * size
+meas tran t10 when err=level10 fall=last
+meas tran t1 when err=level1 fall=last
 let rate = abs(deriv(vd))
 meas tran slew max rate from=1n to=12n
+let tau_ns = 1e9 * (t1 - t10) / ln(10)
 let slew_v_per_ns = slew * 1e-9
-let step_v = abs(vend - vstart)
+let step_v = size
+echo \"tau_ns = \$&tau_ns\"
 echo \"slew_v_per_ns = \$&slew_v_per_ns\"
 echo \"step_v = \$&step_v\"
 "]
@@ -134,7 +140,8 @@ set tau(1) [figure $log tau_ns amplifier1]
 set slew(1) [figure $log slew_v_per_ns amplifier1]
 set step_size(1) [figure $log step_v amplifier1]
 
-# a step that never started means the step sources missed the DAC
+# A step that never started means the step sources missed the DAC. A slow amplifier that is
+# still moving at 20 ns is left to the model, whose settling follows the slew rate.
 if {$step_size(1) < 0.1 * $vref} {
     puts stderr "model: the stage-1 output moved [fmt $step_size(1)] V on a step of Vref"; exit 1
 }

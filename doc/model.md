@@ -63,9 +63,8 @@ build/model/bench (the model with naiadc_digital in Verilator, from `make model`
 calibrates through the sequencer and records one sine. The characterisation takes:
 
 - the stage-1 amplifier in mdac1_loop's circuit (mdac1 at its stage-2 load): OTA gain at 1 kHz,
-  output noise from .noise in the amplifying phase, the time constant from the closed-loop
-  bandwidth of a DAC step, and the slew rate from a transient step of half C3 (codes 0 to 1, a
-  step of Vref at the output);
+  output noise from .noise in the amplifying phase, and the time constant and slew rate from a
+  transient step of half C3 (codes 0 to 1, a step of Vref at the output);
 - the back-end amplifiers in their loop decks: gain, crossover (for the time constant) and
   output noise. The step transient stopped there at its first time point, so the back end has
   no slew limit;

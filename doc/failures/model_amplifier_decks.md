@@ -14,8 +14,9 @@ At ss_hot the stage-1 step transient stopped at its first time point with "times
 small" on vdda with reltol 1e-3 or 1e-4, with a 1 ps first step, with a 100 pF supply capacitor
 or without noopiter. The loop deck holds its floating nets through 1e12 H inductors from
 B-source servos, and at 1e6 H the transient ran (2.86 ns, 0.174 V/ns at ss_hot). Over 20 ns
-such a servo moves its net by well under 1 nV. The time constant now comes from the closed-loop
-bandwidth of the step path in an AC sweep, and the transient gives the slew rate only.
+such a servo moves its net by well under 1 nV. An AC sweep of the step path for the
+closed-loop bandwidth showed nothing at the output, because the DAC pins are logic inputs to
+the switch drivers, so the time constant still comes from the transient.
 
 The same step transient on the back-end loop decks (C2 from VREFN to VREFP) stopped at its
 first time point with "timestep too small" on vrefp, with gear or trapezoidal integration,
