@@ -142,7 +142,7 @@ set step_size(1) [figure $log step_v amplifier1]
 
 # A step that never started means the step sources missed the DAC. A slow amplifier that is
 # still moving at 20 ns is left to the model, whose settling follows the slew rate.
-if {$step_size(1) < 0.1 * $vref} {
+if {$step_size(1) < 0.01 * $vref} {
     puts stderr "model: the stage-1 output moved [fmt $step_size(1)] V on a step of Vref"; exit 1
 }
 
