@@ -67,9 +67,10 @@ build/model/bench: $(MODEL_SOURCES) rtl/naiadc_digital.sv model/naiadc_model_ben
 # longer model sweeps (SNDR against frequency, amplitude and 20 mismatch seeds) from the
 # parameter file of a model bench run, recorded in doc/model_sweeps.md
 MODEL_PARAMS ?= build/signoff/naiadc.sim.model/spec/model/tt/params.txt
+MODEL_RUN ?= the model bench run in build/signoff
 
 model-sweeps: model
-	tclsh scripts/model_sweeps.tcl $(MODEL_PARAMS) doc/model_sweeps.md
+	tclsh scripts/model_sweeps.tcl $(MODEL_PARAMS) doc/model_sweeps.md "$(MODEL_RUN)"
 
 convert: views
 	signoff sim signoff/naiadc.toml converter --corner tt

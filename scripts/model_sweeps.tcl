@@ -1,10 +1,12 @@
 #!/usr/bin/env tclsh
 # model sweeps: SNDR against input frequency, input amplitude and mismatch seed, from one
 # parameter file written by the model bench
-#   tclsh scripts/model_sweeps.tcl PARAMS OUTPUT.md
+#   tclsh scripts/model_sweeps.tcl PARAMS OUTPUT.md [RUN]
+# RUN names the model bench run that wrote PARAMS.
 
-if {[llength $argv] != 2} { puts stderr "usage: model_sweeps.tcl PARAMS OUTPUT.md"; exit 2 }
-lassign $argv params output
+if {[llength $argv] < 2 || [llength $argv] > 3} { puts stderr "usage: model_sweeps.tcl PARAMS OUTPUT.md \[RUN\]"; exit 2 }
+lassign $argv params output run
+if {$run eq ""} { set run "an unnamed model bench run" }
 set root [pwd]
 set bench $root/build/model/bench
 set dir $root/build/model/sweeps
@@ -34,7 +36,7 @@ proc sndr {name text cycles amplitude} {
 }
 
 # odd cycle counts in 4096 samples at 20 MS/s
-set lines {"# Model sweeps" "" "SNDR of the calibrated model from `tclsh scripts/model_sweeps.tcl $params`." ""}
+set lines [list "# Model sweeps" "" "SNDR of the calibrated model, each run after its own power-up calibration. This page is written by scripts/model_sweeps.tcl (make model-sweeps) from the parameters of $run." ""]
 lappend lines "| Input (MHz) | SNDR (dB), -1 dBFS |" "|---|---|"
 foreach cycles {103 411 1025 1433 1905} {
     set value [sndr frequency_$cycles $base $cycles 0.891251]
