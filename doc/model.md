@@ -86,3 +86,33 @@ calibration it takes the sequencer's measured weights, and beside them the store
 the register rounds to 1/4 LSB. The known-error case adds 1 LSB to every stage-1 step
 (s1_dac_error_lsb) and prints its DNL with the ideal weights (known_uncal_) and calibrated
 (known_). cpu_s is the CPU of the script and of everything it ran.
+
+## Results
+
+These figures come from `signoff sim signoff/naiadc.toml model --corner CORNER` on the schematic
+(mdac1 included), at commit fd9b9b9 for ss_hot and 50b3ef9 for tt. The two commits differ only
+in a guard on the stage-1 step that neither run reached.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| sndr_db, calibrated | 59.71 | 59.43 |
+| dnl_max_lsb / dnl_min_lsb, calibrated | 0.279 / -0.288 | 0.237 / -0.308 |
+| uncal_sndr_db, uncal DNL | 59.60, 0.234 / -0.299 | 59.39, 0.251 / -0.334 |
+| fine0_sndr_db, fine0 DNL | 59.59, 0.230 / -0.287 | 58.38, 0.337 / -0.335 |
+| step_error_before_lsb / step_error_after_lsb | 0.167 / 0.112 | 0.177 / 0.188 |
+| step_error_after_stored_lsb | 0.188 | 0.223 |
+| known_uncal_dnl_worst_lsb / known_dnl_worst_lsb | 0.971 / 0.463 | 0.840 / 0.356 |
+| s1_tau_ns, s1_slew_v_per_ns, s1_ota_gain_db | 2.25, 0.217, 90.0 | 2.86, 0.174, 85.9 |
+| sample_tau_ps, comparator_skew_ps | 79.3, -31.4 | 91.1, -44.8 |
+| noise_s1_uv, noise_backend_uv (estimates) | 148.5, 57.2 | 161.3, 62.7 |
+| cpu_s | 226 | 230 |
+
+The step error after calibration misses the plan's 0.1 LSB at both corners (model_step_error).
+It is larger than the error before calibration at ss_hot, where the drawn weights happen to sit
+close to 128 LSB steps. The stored weights add up to 1/8 LSB of rounding to each weight.
+
+With the bias fault of tests/faults/stage1_bias.patch applied to a copy of the tree, the tt run
+gave 51.86 dB (model_sndr missed): the stage-1 OTA gain fell to 54.5 dB, its output noise rose
+from 0.47 mV to 3.3 mV rms, and the Vref step moved the output by 39 mV in 20 ns.
+
+The sweeps of `make model-sweeps` are in doc/model_sweeps.md.

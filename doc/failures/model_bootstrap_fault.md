@@ -7,3 +7,6 @@ small (0.17 per V^2), so the held value stayed linear and model_sndr read 59.1 d
 of the 79 ps is the 50 ohm source on 1.25 pF, and the capacitor is large enough that a tenth
 still drives the gates well. The fault moved to the stage-1 output of the bias generator, whose
 current sets the stage-1 settling and slew rate that the model takes.
+
+With the bias output at 0.8 um instead of 8 um, the patched copy's tt run gave 51.86 dB
+against the 56 dB row (doc/model.md).
