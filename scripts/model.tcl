@@ -90,16 +90,17 @@ proc with_control {deck circuit control} {
 
 # Stage 1 steps half C3 from VREFN to VREFP on the P side and back on the N side (codes 0 to
 # 1), a step of Vref at the output. The loop deck holds its floating nets through 1e12 H
-# servos, with which the transient stopped at its first time point at ss_hot ('timestep too
-# small' on vdda). At 1e6 H it runs, and the servos still move those nets by well under 1 nV in
-# 20 ns.
+# servos, with which the transient stopped at its first time point at ss_hot and ss_cold
+# ('timestep too small' on vdda). The transient alone runs them at 1e3 H, which still moves
+# those nets by well under 1 nV in 20 ns.
 set deck [corner_deck benches/mdac1_loop.sp "stage-1 amplifier: gain, noise, bandwidth and a step"]
 set pattern {+ vdda vdda vdda vdda 0 0 0 0 0 vdda vdda vdda vdda vdda 0 0 0 0 0 vdda}
 set stepped {+ vdda vdda vdda vdda stepp 0 0 0 0 vdda vdda vdda vdda stepn 0 0 0 0 0 vdda}
 if {[string first $pattern $deck] < 0} { puts stderr "model: mdac1 DAC pins not found in mdac1_loop.sp"; exit 1 }
 set deck [string map [list $pattern $stepped] $deck]
-set servos [regsub -all -line {^(l\S+ \S+ \S+) 1e12$} $deck {\1 1e6} deck]
-if {$servos < 10} { puts stderr "model: only $servos servo inductors found in mdac1_loop.sp"; exit 1 }
+set servos [regexp -all -inline -line {^l\S+(?= \S+ \S+ 1e12$)} $deck]
+if {[llength $servos] < 10} { puts stderr "model: only [llength $servos] servo inductors found in mdac1_loop.sp"; exit 1 }
+set alters [join [lmap servo $servos {string cat "alter $servo = 1e3"}] \n]
 set sources "vstepp stepp_s 0 dc 0 ac 1 pwl(0 0 1n 0 1.1n [fmt $vdd])\nrstepp stepp_s stepp 50\n"
 append sources "vstepn stepn_s 0 dc [fmt $vdd] pwl(0 [fmt $vdd] 1n [fmt $vdd] 1.1n 0)\nrstepn stepn_s stepn 50\n"
 
@@ -114,6 +115,7 @@ let gain_db = db((v(voutp) - v(voutn)) / (v(sumn) - v(sump)))
 echo \"gain_db = \$&gain_db\"
 alter vprp acmag=0
 alter vprn acmag=0
+$alters
 tran 20p 20n
 let vd = v(voutp) - v(voutn)
 meas tran vstart find vd at=0.9n

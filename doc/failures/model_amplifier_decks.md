@@ -13,8 +13,10 @@ refers to its AC sweeps as ac1 to ac8.
 At ss_hot the stage-1 step transient stopped at its first time point with "timestep too
 small" on vdda with reltol 1e-3 or 1e-4, with a 1 ps first step, with a 100 pF supply capacitor
 or without noopiter. The loop deck holds its floating nets through 1e12 H inductors from
-B-source servos, and at 1e6 H the transient ran (2.86 ns, 0.174 V/ns at ss_hot). Over 20 ns
-such a servo moves its net by well under 1 nV. An AC sweep of the step path for the
+B-source servos, and at 1e6 H the transient ran at ss_hot (2.86 ns, 0.174 V/ns) but stopped
+the same way at ss_cold. The deck now alters the servos to 1e3 H for the transient alone, which
+ran at ss_cold (2.66 ns, 0.148 V/ns) and leaves the AC and .noise sweeps as the loop bench has
+them. Over 20 ns such a servo moves its net by well under 1 nV. An AC sweep of the step path for the
 closed-loop bandwidth showed nothing at the output, because the DAC pins are logic inputs to
 the switch drivers, so the time constant still comes from the transient.
 
