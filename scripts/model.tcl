@@ -205,7 +205,7 @@ foreach k {-7 -5 -3 -1 1 3 5 7} index {0 1 2 3 4 5 6 7} {
 append deck ".control
 set num_threads=1
 save v(inp) v(inn) v(c1p) v(c1n) v(xnet4.pp) v(xnet4.np) v(ph1e) v(xnet4.pheb)
-tran 20p 260n 0 0.2n
+tran 20p 260n 0 0.2n uic
 wrdata $dir/front_end.data v(inp) v(inn) v(c1p) v(c1n) v(xnet4.pp) v(xnet4.np) v(ph1e) v(xnet4.pheb)
 rusage
 .endc
