@@ -163,9 +163,12 @@ foreach stage {4 5} {
 
 # ---------------------------------------------------------------- sampling front end
 # Stage 1's bootstrap drivers with C1, the six DAC halves on their slaves and the eight
-# threshold networks, clocked by the clock generator, track a -1 dBFS sine near 9.3 MHz from
-# 50 ohm sources. At each ph1e fall (the MDAC's sampling instant) and each release of the k = 1
-# network's top plates, the plates lag the source by the time constant times its slope.
+# threshold networks, clocked by the clock generator, track a -1 dBFS 9.3 MHz sine from 50 ohm
+# sources for 260 ns. While ph1e is high the plates of C1 and of the k = 1 network lag the source
+# by their time constant times its slope, and the network samples when its top plates are
+# released, a little after ph1e falls. The deck starts from zero volts, because its operating
+# point failed at ss_cold, and the fit leaves out the first 60 ns (at ss_cold leaving out 110 ns
+# moved the time constant by 0.1 ps).
 
 set frequency 9.3e6
 set amplitude [expr {0.5 * $vref * pow(10, -1 / 20.0)}]
