@@ -43,14 +43,14 @@ module naiadc_model_bench;
             measured[digital.cal_address] = digital.measurement == 0 ? 0.0 : digital.step_total / 256.0;
 
     // record settings
-    string codes_file, weights_file, weights_mode;
+    string codes_file, weights_file, weights_mode, load_file;
     int samples, cycles, handle;
-    real amplitude, lsb;
+    real amplitude, lsb, phase;
 
     // Sine at the sampling instant of sample k. vin also steps through the 2 ns before each
     // falling edge, so that the model's tracking front end sees the input's slope.
     function automatic real sine(real time_ns, int first);
-        return amplitude * $sin(6.283185307179586 * cycles / samples * ((time_ns - first * PERIOD) / PERIOD));
+        return amplitude * $sin(6.283185307179586 * cycles / samples * ((time_ns - first * PERIOD) / PERIOD) + phase);
     endfunction
 
     task automatic write_weight(int address, int value);
@@ -74,6 +74,8 @@ module naiadc_model_bench;
         if (!$value$plusargs("cycles=%d", cycles)) cycles = 1905;
         if (!$value$plusargs("amplitude=%g", amplitude)) amplitude = 0.891251;
         if (!$value$plusargs("weights=%s", weights_mode)) weights_mode = "sequencer";
+        if (!$value$plusargs("phase=%g", phase)) phase = 0.0;
+        phase = phase * 3.141592653589793 / 180.0;
         fine_off = $test$plusargs("fine_off");
         amplitude = amplitude * vref();
         lsb = 2.0 * vref() / 1024.0;
@@ -86,8 +88,23 @@ module naiadc_model_bench;
             for (int d = -4; d <= 4; d++) write_weight(d + 4, 512 * d);
         end else if (weights_mode == "true") begin
             for (int d = -4; d <= 4; d++) write_weight(d + 4, $rtoi(4.0 * model.stage1.true_weight[d + 4] + 1000.5) - 1000);
+        end else if (weights_mode == "file") begin
+            // "code weight_lsb quarter_lsb" lines, as the converter bench writes them
+            int file, code_read, quarter, count;
+            real weight_lsb;
+            if (!$value$plusargs("weights_file=%s", load_file)) $fatal(1, "bench: no +weights_file=FILE");
+            file = $fopen(load_file, "r");
+            if (file == 0) $fatal(1, "bench: cannot read %s", load_file);
+            count = 0;
+            while ($fscanf(file, "%d %f %d", code_read, weight_lsb, quarter) == 3) begin
+                if (code_read < -4 || code_read > 4) $fatal(1, "bench: code %0d in %s", code_read, load_file);
+                write_weight(code_read + 4, quarter);
+                count++;
+            end
+            $fclose(file);
+            if (count != 9) $fatal(1, "bench: %s holds %0d weights, not 9", load_file, count);
         end else if (weights_mode != "sequencer") begin
-            $fatal(1, "bench: weights must be sequencer, ideal or true, not %s", weights_mode);
+            $fatal(1, "bench: weights must be sequencer, ideal, true or file, not %s", weights_mode);
         end
 
         // clock: rising at 10 ns + k T

@@ -145,16 +145,56 @@ def sine_histogram(codes, bits=BITS):
     }
 
 
+def sine_fit(values, cycles=1):
+    """Amplitude, phase (degrees) and offset of values[k] = A sin(2 pi cycles k / N + phase) + offset,
+    with the largest residual, all in the unit of the values."""
+    values = np.asarray(values, dtype=float)
+    count = len(values)
+    if count < 4:
+        raise RecordError("a sine fit needs at least 4 samples")
+    angle = 2 * np.pi * cycles * np.arange(count) / count
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones(count)])
+    (in_phase, quadrature, offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = float(np.abs(basis @ [in_phase, quadrature, offset] - values).max())
+    amplitude = math.hypot(in_phase, quadrature)
+    phase = math.degrees(math.atan2(quadrature, in_phase))
+    return amplitude, phase, float(offset), residual
+
+
+def agreement(values, codes, other_values, other_codes, tolerance=0.05):
+    """rms code difference in LSB of two records of the same inputs (within tolerance LSB)."""
+    if len(values) != len(other_values):
+        raise RecordError(f"records of {len(values)} and {len(other_values)} samples")
+    mismatch = np.abs(np.asarray(values) - np.asarray(other_values)).max()
+    if mismatch > tolerance:
+        raise RecordError(f"inputs differ by up to {mismatch:.4f} LSB")
+    difference = np.asarray(codes, dtype=float) - np.asarray(other_codes, dtype=float)
+    return float(np.sqrt(np.mean(difference ** 2)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("measure", choices=["error", "spectrum", "histogram"])
+    parser.add_argument("measure", choices=["error", "spectrum", "histogram", "fit", "agreement"])
     parser.add_argument("record")
     parser.add_argument("--samples", type=int, help="exact number of samples expected")
+    parser.add_argument("--cycles", type=int, default=1, help="sine periods in the record (fit)")
+    parser.add_argument("--other", help="the record to compare with (agreement)")
     args = parser.parse_args(argv)
 
     try:
         values, codes = read_record(args.record, args.samples)
-        if args.measure == "error":
+        if args.measure == "fit":
+            amplitude, phase, offset, residual = sine_fit(values, args.cycles)
+            print(f"amplitude_lsb = {amplitude:.6f}")
+            print(f"phase_deg = {phase:.6f}")
+            print(f"offset_lsb = {offset:.6f}")
+            print(f"fit_residual_lsb = {residual:.6f}")
+        elif args.measure == "agreement":
+            if args.other is None:
+                raise RecordError("agreement needs --other RECORD")
+            other_values, other_codes = read_record(args.other, args.samples)
+            print(f"agreement_lsb_rms = {agreement(values, codes, other_values, other_codes):.4f}")
+        elif args.measure == "error":
             error, gain, offset = code_error(values, codes)
             print(f"code_error_lsb = {error:.4f}")
             print(f"fit_gain = {gain:.6f}")

@@ -480,10 +480,52 @@ if {[catch {exec python3 $root/scripts/adc_analysis.py error $dir/record.txt --s
     puts stderr "converter: analysis failed: $result"; exit 1
 }
 puts $result
+
+# ---------------------------------------------------------------- model on the same record
+# The model takes this corner's parameters from the model bench's characterisation, with noise
+# and every mismatch draw off as on these transistors, and converts the same 16 samples with
+# the weights loaded here.
+
+file mkdir $dir/model
+if {[catch {exec env SIGNOFF_DIR=$dir/model tclsh $root/scripts/model.tcl --parameters 2>@1} characterised]} {
+    puts stderr "converter: model characterisation failed: $characterised"; exit 1
+}
+if {![regexp -line {^decks_cpu_s = (\S+)} $characterised -> cpu(model)]} {
+    puts stderr "converter: model characterisation printed no CPU"; exit 1
+}
+set fh [open $dir/model/params.txt]
+set parameters [read $fh]
+close $fh
+set quiet {}
+foreach line [split [string trimright $parameters \n] \n] {
+    if {[regexp {^(noise_\S+|mim_sigma_pct_um|comparator_sigma_mv|s\d_offset_sigma_mv) } $line -> name]} {
+        set line "$name 0"
+    }
+    lappend quiet $line
+}
+set fh [open $dir/model/params_record.txt w]
+puts $fh [join $quiet \n]
+close $fh
+
+if {[catch {exec python3 $root/scripts/adc_analysis.py fit $dir/record.txt --samples $counted} fit]
+        || ![regexp -line {^amplitude_lsb = (\S+)} $fit -> amplitude_lsb]
+        || ![regexp -line {^phase_deg = (\S+)} $fit -> phase_deg]} {
+    puts stderr "converter: sine fit of the record failed: $fit"; exit 1
+}
+if {[catch {exec $root/build/model/bench +params=$dir/model/params_record.txt +codes=$dir/model/record.txt \
+        +weights=file +weights_file=$dir/weights.txt +samples=$counted +cycles=1 \
+        +amplitude=[format %.6f [expr {$amplitude_lsb / 512.0}]] +phase=$phase_deg >& $dir/model/record.log} err]} {
+    puts stderr "converter: model run failed, see $dir/model/record.log"; exit 1
+}
+if {[catch {exec python3 $root/scripts/adc_analysis.py agreement $dir/record.txt --other $dir/model/record.txt \
+        --samples $counted} agreement]} {
+    puts stderr "converter: agreement failed: $agreement"; exit 1
+}
+puts $agreement
 puts "power_mw = [format %.4f [expr {1000 * $power}]]"
 puts "stage1_cm_error_mv = [format %.2f [expr {1000 * ($cm_first - $vcm)}]]"
 puts "record_restarts = $restarts"
-foreach deck {state weights record} {
+foreach deck {state weights record model} {
     puts "${deck}_cpu_s = [format %.0f $cpu($deck)]"
 }
-puts "converter_cpu_s = [format %.0f [expr {$cpu(state) + $cpu(weights) + $cpu(record)}]]"
+puts "converter_cpu_s = [format %.0f [expr {$cpu(state) + $cpu(weights) + $cpu(record) + $cpu(model)}]]"

@@ -289,6 +289,12 @@ foreach stage {1 2 3 4 5} {
 write_file $dir/params.txt "[join $lines \n]\n"
 write_file $dir/params_known_error.txt "[join $lines \n]\ns1_dac_error_lsb 1\n"
 
+# the converter bench takes only the parameters, for its agreement figure
+if {[lindex $argv 0] eq "--parameters"} {
+    puts "decks_cpu_s = [format %.0f $cpu(decks)]"
+    exit 0
+}
+
 # ---------------------------------------------------------------- model runs
 # A coherent -1 dBFS tone of 1905 cycles in 4096 samples (9.30 MHz) and a 1.02 Vref sine of
 # 26215 cycles in 2^18 samples for the histogram, each after the power-up calibration through

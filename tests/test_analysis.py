@@ -160,3 +160,50 @@ def test_command_line_fails_on_a_truncated_record(capsys):
     status = analysis.main(["error", str(CASES / "record_truncated.txt"), "--samples", "16"])
     assert status == 1
     assert "expected 16" in capsys.readouterr().err
+
+
+# sine fit and agreement
+
+@pytest.mark.parametrize("phase", [-156.4, 30.0])
+def test_sine_fit_finds_amplitude_and_phase(phase):
+    k = np.arange(16)
+    values = 511.0 * np.sin(2 * np.pi * k / 16 + math.radians(phase)) + 0.25
+    amplitude, fitted, offset, residual = analysis.sine_fit(values)
+    assert amplitude == pytest.approx(511.0, abs=1e-6)
+    assert fitted == pytest.approx(phase, abs=1e-6)
+    assert offset == pytest.approx(0.25, abs=1e-6)
+    assert residual < 1e-6
+
+
+def test_sine_fit_refuses_too_few_samples():
+    with pytest.raises(analysis.RecordError):
+        analysis.sine_fit([1.0, 2.0, 3.0])
+
+
+def test_agreement_is_the_rms_code_difference():
+    values = np.linspace(-400, 400, 16)
+    codes = np.round(values) + 512
+    other = codes.copy()
+    other[3] += 2
+    other[7] -= 1
+    # sqrt((4 + 1) / 16)
+    assert analysis.agreement(values, codes, values, other) == pytest.approx(math.sqrt(5 / 16))
+    assert analysis.agreement(values, other, values, codes) == pytest.approx(math.sqrt(5 / 16))
+
+
+def test_agreement_refuses_other_inputs():
+    values = np.linspace(-400, 400, 16)
+    codes = np.round(values) + 512
+    with pytest.raises(analysis.RecordError):
+        analysis.agreement(values, codes, values + 0.5, codes)
+    with pytest.raises(analysis.RecordError):
+        analysis.agreement(values, codes, values[:15], codes[:15])
+
+
+def test_command_line_agreement_needs_the_other_record(tmp_path, capsys):
+    path = tmp_path / "record.txt"
+    values = np.linspace(-400, 400, 16)
+    write_record(path, values, np.round(values) + 512)
+    assert analysis.main(["agreement", str(path), "--samples", "16"]) == 1
+    assert analysis.main(["agreement", str(path), "--other", str(path), "--samples", "16"]) == 0
+    assert "agreement_lsb_rms = 0.0000" in capsys.readouterr().out
