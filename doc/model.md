@@ -90,24 +90,31 @@ the register rounds to 1/4 LSB. The known-error case adds 1 LSB to every stage-1
 ## Results
 
 These figures come from `signoff sim signoff/naiadc.toml model --corner CORNER` on the schematic
-(mdac1 included), at commit fd9b9b9 for ss_hot and 50b3ef9 for tt. The two commits differ only
-in a guard on the stage-1 step that neither run reached.
+(mdac1 included): tt and ss_cold at commit 724af3e, ss_hot at fd9b9b9 and ff_cold at 9f3de4e.
+The two later changes (the stage-1 step's servos at 1e3 H, the front end from zero volts) were
+made for ss_cold. Over them the tt figures stayed the same but for the front-end fit (the
+skew moved by 0.013 ps), fine0_dnl_max_lsb (0.230 to 0.236) and the CPU (226 to 239 s).
 
-| Figure | tt | ss_hot |
-|---|---|---|
-| sndr_db, calibrated | 59.71 | 59.43 |
-| dnl_max_lsb / dnl_min_lsb, calibrated | 0.279 / -0.288 | 0.237 / -0.308 |
-| uncal_sndr_db, uncal DNL | 59.60, 0.234 / -0.299 | 59.39, 0.251 / -0.334 |
-| fine0_sndr_db, fine0 DNL | 59.59, 0.230 / -0.287 | 58.38, 0.337 / -0.335 |
-| step_error_before_lsb / step_error_after_lsb | 0.167 / 0.112 | 0.177 / 0.188 |
-| step_error_after_stored_lsb | 0.188 | 0.223 |
-| known_uncal_dnl_worst_lsb / known_dnl_worst_lsb | 0.971 / 0.463 | 0.840 / 0.356 |
-| s1_tau_ns, s1_slew_v_per_ns, s1_ota_gain_db | 2.25, 0.217, 90.0 | 2.86, 0.174, 85.9 |
-| sample_tau_ps, comparator_skew_ps | 79.3, -31.4 | 91.1, -44.8 |
-| noise_s1_uv, noise_backend_uv (estimates) | 148.5, 57.2 | 161.3, 62.7 |
-| cpu_s | 226 | 230 |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| sndr_db, calibrated | 59.71 | 59.43 | 59.60 | 59.68 |
+| dnl_max_lsb / dnl_min_lsb, calibrated | 0.279 / -0.288 | 0.237 / -0.308 | 0.315 / -0.312 | 0.220 / -0.283 |
+| uncal_sndr_db | 59.60 | 59.39 | 59.77 | 59.86 |
+| uncal DNL | 0.234 / -0.299 | 0.251 / -0.334 | 0.240 / -0.377 | 0.206 / -0.292 |
+| fine0_sndr_db | 59.59 | 58.38 | 58.60 | 59.84 |
+| fine0 DNL | 0.236 / -0.287 | 0.337 / -0.335 | 0.443 / -0.312 | 0.221 / -0.281 |
+| step_error_before_lsb / step_error_after_lsb | 0.167 / 0.112 | 0.177 / 0.188 | 0.164 / 0.153 | 0.162 / 0.120 |
+| step_error_after_stored_lsb | 0.188 | 0.223 | 0.235 | 0.193 |
+| known_uncal_dnl_worst_lsb / known_dnl_worst_lsb | 0.971 / 0.463 | 0.840 / 0.356 | 0.843 / 0.304 | 0.911 / 0.386 |
+| s1_tau_ns, s1_slew_v_per_ns, s1_ota_gain_db | 2.25, 0.217, 90.0 | 2.86, 0.174, 85.9 | 2.66, 0.148, 91.7 | 1.78, 0.299, 93.3 |
+| sample_tau_ps, comparator_skew_ps | 79.3, -31.5 | 91.1, -44.8 | 87.9, -44.7 | 70.0, -22.6 |
+| noise_s1_uv, noise_backend_uv (estimates) | 148.5, 57.2 | 161.3, 62.7 | 131.9, 47.9 | 145.5, 55.1 |
+| cpu_s | 239 | 230 | 275 | 204 |
 
-The step error after calibration misses the plan's 0.1 LSB at both corners (model_step_error).
+Every corner meets model_sndr (56 dB), the stretch row (59 dB) and both DNL rows, and the
+known-error case misses DNL with the ideal weights and meets it calibrated.
+
+The step error after calibration misses the plan's 0.1 LSB at every corner (model_step_error).
 It is larger than the error before calibration at ss_hot, where the drawn weights happen to sit
 close to 128 LSB steps. The stored weights add up to 1/8 LSB of rounding to each weight.
 
