@@ -35,23 +35,30 @@ proc write_file {path text} {
 # Every deck runs on one thread and must end cleanly. Its CPU comes from ngspice's own count.
 set cpu(decks) 0.0
 
-proc run_deck {name text} {
+# With may_stop, a deck that stops on 'timestep too small' returns "" instead.
+proc run_deck {name text {may_stop 0}} {
     global dir cpu
     set deck $dir/$name.sp
     set log $dir/$name.log
     write_file $deck $text
-    if {[catch {exec ngspice -b $deck >& $log} err]} {
+    set failed [catch {exec ngspice -b $deck >& $log} err]
+    set result [read_file $log]
+    if {[regexp -line {^Total analysis time \(seconds\) = (\S+)} $result -> seconds]} {
+        set cpu(decks) [expr {$cpu(decks) + $seconds}]
+    }
+    if {$may_stop && [string match "*Timestep too small*" $result]} {
+        return ""
+    }
+    if {$failed} {
         puts stderr "model: ngspice failed on $name.sp, see $log"; exit 1
     }
-    set result [read_file $log]
     if {[regexp -line {^(Error|ERROR).*$} $result line] || [string match "*simulation interrupted*" $result]
             || [string match "*Timestep too small*" $result]} {
         puts stderr "model: $name.sp: [expr {[info exists line] ? $line : {stopped}}]"; exit 1
     }
-    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $result -> seconds]} {
+    if {![info exists seconds]} {
         puts stderr "model: $name.sp printed no analysis time"; exit 1
     }
-    set cpu(decks) [expr {$cpu(decks) + $seconds}]
     return $result
 }
 
@@ -91,8 +98,8 @@ proc with_control {deck circuit control} {
 # Stage 1 steps half C3 from VREFN to VREFP on the P side and back on the N side (codes 0 to
 # 1), a step of Vref at the output. The loop deck holds its floating nets through 1e12 H
 # servos, with which the transient stopped at its first time point at ss_hot and ss_cold
-# ('timestep too small' on vdda). The transient alone runs them at 1e3 H, which still moves
-# those nets by well under 1 nV in 20 ns.
+# ('timestep too small' on vdda). The transient alone runs them at a lower inductance, which at
+# 1e3 H still moves those nets by well under 1 nV in 20 ns.
 set deck [corner_deck benches/mdac1_loop.sp "stage-1 amplifier: gain, noise, bandwidth and a step"]
 set pattern {+ vdda vdda vdda vdda 0 0 0 0 0 vdda vdda vdda vdda vdda 0 0 0 0 0 vdda}
 set stepped {+ vdda vdda vdda vdda stepp 0 0 0 0 vdda vdda vdda vdda stepn 0 0 0 0 0 vdda}
@@ -100,7 +107,7 @@ if {[string first $pattern $deck] < 0} { puts stderr "model: mdac1 DAC pins not 
 set deck [string map [list $pattern $stepped] $deck]
 set servos [regexp -all -inline -line {^l\S+(?= \S+ \S+ 1e12$)} $deck]
 if {[llength $servos] < 10} { puts stderr "model: only [llength $servos] servo inductors found in mdac1_loop.sp"; exit 1 }
-set alters [join [lmap servo $servos {string cat "alter $servo = 1e3"}] \n]
+set alters [join [lmap servo $servos {string cat "alter $servo = SERVO"}] \n]
 set sources "vstepp stepp_s 0 dc 0 ac 1 pwl(0 0 1n 0 1.1n [fmt $vdd])\nrstepp stepp_s stepp 50\n"
 append sources "vstepn stepn_s 0 dc [fmt $vdd] pwl(0 [fmt $vdd] 1n [fmt $vdd] 1.1n 0)\nrstepn stepn_s stepn 50\n"
 
@@ -135,7 +142,15 @@ echo \"tau_ns = \$&tau_ns\"
 echo \"slew_v_per_ns = \$&slew_v_per_ns\"
 echo \"step_v = \$&step_v\"
 "]
-set log [run_deck amplifier1 $deck]
+# The transient at 1e3 H ran at every corner; with the stage-1 bias fault it stopped there at
+# tt and ran at 1e6 H, which in turn stopped at ss_cold. So 1e6 H is the second try.
+foreach servo {1e3 1e6} {
+    set log [run_deck amplifier1_$servo [string map [list SERVO $servo] $deck] 1]
+    if {$log ne ""} break
+    puts stderr "model: the stage-1 step stopped with the servos at $servo H"
+}
+if {$log eq ""} { puts stderr "model: the stage-1 step stopped at both servo values"; exit 1 }
+set step_servo $servo
 set gain_db(1) [figure $log gain_db amplifier1]
 set output_noise(1) [figure $log onoise_total amplifier1]
 set tau(1) [figure $log tau_ns amplifier1]
@@ -369,6 +384,7 @@ foreach stage {1 2 3} {
     puts "s${stage}_tau_ns = [format %.3f $tau($stage)]"
 }
 puts "s1_slew_v_per_ns = [format %.3f $slew(1)]"
+puts "s1_step_servo_h = $step_servo"
 puts "noise_s1_uv = [format %.1f [expr {1e6 * $noise_s1}]]"
 puts "noise_backend_uv = [format %.1f [expr {1e6 * $noise_backend}]]"
 puts "comparator_offset_mv = [format %.3f $comparator_offset]"
