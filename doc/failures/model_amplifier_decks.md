@@ -16,7 +16,10 @@ or without noopiter. The loop deck holds its floating nets through 1e12 H induct
 B-source servos, and at 1e6 H the transient ran at ss_hot (2.86 ns, 0.174 V/ns) but stopped
 the same way at ss_cold. The deck now alters the servos to 1e3 H for the transient alone, which
 ran at ss_cold (2.66 ns, 0.148 V/ns) and leaves the AC and .noise sweeps as the loop bench has
-them. Over 20 ns such a servo moves its net by well under 1 nV. An AC sweep of the step path for the
+them. Over 20 ns such a servo moves its net by well under 1 nV. With the planted stage-1 bias
+fault, the transient at 1e3 H stopped the same way at tt while 1e6 H had run, so a stopped
+transient is tried once more at 1e6 H and the bench prints which one ran (s1_step_servo_h).
+Neither value runs everywhere, and the cause of the stop is not found. An AC sweep of the step path for the
 closed-loop bandwidth showed nothing at the output, because the DAC pins are logic inputs to
 the switch drivers, so the time constant still comes from the transient.
 
