@@ -90,9 +90,10 @@ the register rounds to 1/4 LSB. The known-error case adds 1 LSB to every stage-1
 ## Results
 
 These figures come from `signoff sim signoff/naiadc.toml model --corner CORNER` on the schematic
-(mdac1 included): tt and ss_cold at commit 724af3e, ss_hot at fd9b9b9 and ff_cold at 9f3de4e.
-The two later changes (the stage-1 step's servos at 1e3 H, the front end from zero volts) were
-made for ss_cold. Over them the tt figures stayed the same but for the front-end fit (the
+(mdac1 included): tt and ss_cold at commit 724af3e, ss_hot at baf2888 and ff_cold at 9f3de4e.
+The changes after 9f3de4e (the stage-1 step's servos at 1e3 H, the front end from zero volts)
+were made for ss_cold, and ss_hot gave the same figures before and after them (at fd9b9b9 and
+baf2888) but for the front-end fit's fourth digit and 1E-4 LSB of dnl_max_lsb. Over them the tt figures stayed the same but for the front-end fit (the
 skew moved by 0.013 ps), fine0_dnl_max_lsb (0.230 to 0.236) and the CPU (226 to 239 s).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
@@ -109,7 +110,7 @@ skew moved by 0.013 ps), fine0_dnl_max_lsb (0.230 to 0.236) and the CPU (226 to 
 | s1_tau_ns, s1_slew_v_per_ns, s1_ota_gain_db | 2.25, 0.217, 90.0 | 2.86, 0.174, 85.9 | 2.66, 0.148, 91.7 | 1.78, 0.299, 93.3 |
 | sample_tau_ps, comparator_skew_ps | 79.3, -31.5 | 91.1, -44.8 | 87.9, -44.7 | 70.0, -22.6 |
 | noise_s1_uv, noise_backend_uv (estimates) | 148.5, 57.2 | 161.3, 62.7 | 131.9, 47.9 | 145.5, 55.1 |
-| cpu_s | 239 | 230 | 275 | 204 |
+| cpu_s | 239 | 258 | 275 | 204 |
 
 Every corner meets model_sndr (56 dB), the stretch row (59 dB) and both DNL rows, and the
 known-error case misses DNL with the ideal weights and meets it calibrated.
@@ -118,8 +119,10 @@ The step error after calibration misses the plan's 0.1 LSB at every corner (mode
 It is larger than the error before calibration at ss_hot, where the drawn weights happen to sit
 close to 128 LSB steps. The stored weights add up to 1/8 LSB of rounding to each weight.
 
-With the bias fault of tests/faults/stage1_bias.patch applied to a copy of the tree, the tt run
-gave 51.86 dB (model_sndr missed): the stage-1 OTA gain fell to 54.5 dB, its output noise rose
-from 0.47 mV to 3.3 mV rms, and the Vref step moved the output by 39 mV in 20 ns.
+With the bias fault of tests/faults/stage1_bias.patch applied to a copy of the tree at baf2888,
+the tt run gave 51.86 dB (model_sndr missed): the stage-1 OTA gain fell to 54.5 dB, its output
+noise rose from 0.47 mV to 3.3 mV rms (838 uV input-referred), and the Vref step moved the
+output by 39 mV in 20 ns. Its stage-1 step ran on the second try (1e6 H), and the run took
+482 s of CPU.
 
 The sweeps of `make model-sweeps` are in doc/model_sweeps.md.
