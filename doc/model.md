@@ -93,7 +93,8 @@ These figures come from `signoff sim signoff/naiadc.toml model --corner CORNER` 
 (mdac1 included): tt and ss_cold at commit 724af3e, ss_hot at baf2888 and ff_cold at 9f3de4e.
 The changes after 9f3de4e (the stage-1 step's servos at 1e3 H, the front end from zero volts)
 were made for ss_cold, and ss_hot gave the same figures before and after them (at fd9b9b9 and
-baf2888) but for the front-end fit's fourth digit and 1E-4 LSB of dnl_max_lsb. Over them the tt figures stayed the same but for the front-end fit (the
+baf2888) but for small changes in the front-end fit (the skew by 0.001 ps), 1E-4 LSB of
+dnl_max_lsb and the CPU (230 to 258 s). Over them the tt figures stayed the same but for the front-end fit (the
 skew moved by 0.013 ps), fine0_dnl_max_lsb (0.230 to 0.236) and the CPU (226 to 239 s).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
