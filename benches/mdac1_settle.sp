@@ -62,6 +62,7 @@ let residue = v(r1p) - v(r1n)
 meas tran early find residue at=$&t22
 meas tran final find residue at=$&tfinal
 meas tran top_bit find v(b7) at=$&tdecided
+wrdata mdac1_settle_wave.txt residue v(ph2) v(vdda)
 let error = 100 * abs(early - final) / fullscale
 let residue = 1000 * final
 echo "error_pct_fs = $&error"
