@@ -142,6 +142,7 @@ def sine_histogram(codes, bits=BITS):
         "inl_max_lsb": float(np.abs(inl).max()),
         "missing_codes": missing,
         "dnl": dnl,
+        "inl": inl,
     }
 
 
