@@ -37,9 +37,9 @@ def plot_spectrum(codes, output, label, rate=RATE):
     frequency, level = dbfs_spectrum(codes, rate)
 
     figure, axes = plt.subplots(figsize=(6, 3.5))
-    axes.plot(frequency / 1e6, level, color="C0", linewidth=0.7)
+    axes.plot(frequency / 1e6, level, color="C0", linewidth=0.5)
     axes.set_xlim(0, rate / 2e6)
-    axes.set_ylim(-140, 5)
+    axes.set_ylim(-120, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("level (dBFS)")
     tone = frequency[result["signal_bin"] - 1] / 1e6
