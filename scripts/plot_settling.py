@@ -68,12 +68,18 @@ def rising_crossing(time, signal, level, after=0.0):
     raise WaveError(f"no rising crossing of {level:.4g} after {after * 1e9:.1f} ns")
 
 
-def settling(time, residue, ph2, vdda, search_from=SEARCH_FROM, early=EARLY, final=FINAL):
-    """The instants and values that the bench measures, and the error in % of full scale."""
-    full_scale = float(vdda[0])
+def settling(time, residue, ph2, vdda, full_scale, search_from=SEARCH_FROM, early=EARLY, final=FINAL):
+    """The instants and values that the bench measures, and the error in % of full scale.
+
+    Full scale is the nominal supply (2 Vref). VDDA's first point is not used for it, because
+    under uic the supply node starts well below its value (0.79 V of 1.2 V at tt).
+    """
     if not full_scale > 0:
-        raise WaveError("VDDA is not positive")
+        raise WaveError("full scale is not positive")
     start = rising_crossing(time, ph2, full_scale / 2, search_from)
+    supply = float(np.interp(start, time, vdda))
+    if abs(supply / full_scale - 1) > 0.05:
+        raise WaveError(f"VDDA is {supply:.4g} V at ph2 rising, not near the full scale of {full_scale:.4g} V")
     if start + final > time[-1]:
         raise WaveError("the record ends before the final value")
     early_value = float(np.interp(start + early, time, residue))
@@ -93,12 +99,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("wave")
     parser.add_argument("output")
+    parser.add_argument("--vdd", type=float, required=True, help="the corner's nominal VDDA in volts")
     parser.add_argument("--title", default="Stage-1 residue settling")
     args = parser.parse_args(argv)
 
     try:
         time, residue, ph2, vdda = read_wave(args.wave)
-        marks = settling(time, residue, ph2, vdda)
+        marks = settling(time, residue, ph2, vdda, args.vdd)
     except WaveError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

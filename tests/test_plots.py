@@ -15,7 +15,7 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 # settling wave: ph2 rises at 336 ns, falls at 380 ns and rises again at 386.05 ns
 
-def settling_wave(amplitude=-0.3, tau=3e-9, final=0.3, vdd=1.2):
+def settling_wave(amplitude=-0.3, tau=3e-9, final=0.3, vdd=1.2, vdd_start=None):
     time = np.arange(0, 6000) * 0.1e-9
     ph2 = np.zeros_like(time)
     ph2[(time > 336e-9) & (time < 380e-9)] = vdd
@@ -25,6 +25,8 @@ def settling_wave(amplitude=-0.3, tau=3e-9, final=0.3, vdd=1.2):
     after = time >= start
     residue[after] = final + amplitude * np.exp(-(time[after] - start) / tau)
     vdda = np.full_like(time, vdd)
+    if vdd_start is not None:
+        vdda[:10] = vdd_start
     return time, residue, ph2, vdda
 
 
@@ -35,7 +37,7 @@ def write_wave(path, time, residue, ph2, vdda):
 
 
 def test_settling_takes_the_rise_after_370_ns_and_the_error_at_22_ns():
-    marks = plot_settling.settling(*settling_wave())
+    marks = plot_settling.settling(*settling_wave(), 1.2)
     # the step is sampled every 0.1 ns, so the crossing lies mid-step at 386.05 ns
     assert marks["ph2_rise_s"] == pytest.approx(386.05e-9, abs=0.06e-9)
     assert marks["early_s"] == pytest.approx(408.05e-9, abs=0.06e-9)
@@ -47,41 +49,54 @@ def test_settling_takes_the_rise_after_370_ns_and_the_error_at_22_ns():
 
 @pytest.mark.parametrize("amplitude", [0.3, -0.3])
 def test_settling_error_is_the_same_from_either_side(amplitude):
-    marks = plot_settling.settling(*settling_wave(amplitude=amplitude, final=-0.3 * math.copysign(1, amplitude)))
+    wave = settling_wave(amplitude=amplitude, final=-0.3 * math.copysign(1, amplitude))
+    marks = plot_settling.settling(*wave, 1.2)
     assert marks["error_pct_fs"] == pytest.approx(100 * 0.3 * math.exp(-22 / 3) / 1.2, rel=0.03)
 
 
 def test_settling_scales_with_the_supply():
-    low = plot_settling.settling(*settling_wave(vdd=1.2))
-    high = plot_settling.settling(*settling_wave(vdd=2.4))
+    low = plot_settling.settling(*settling_wave(vdd=1.2), 1.2)
+    high = plot_settling.settling(*settling_wave(vdd=2.4), 2.4)
     assert high["error_pct_fs"] == pytest.approx(low["error_pct_fs"] / 2, rel=1e-3)
+
+
+def test_settling_ignores_the_supply_at_the_first_point():
+    # under uic the bench's VDDA starts at 0.79 V
+    marks = plot_settling.settling(*settling_wave(vdd_start=0.79), 1.2)
+    assert marks["error_pct_fs"] == pytest.approx(100 * 0.3 * math.exp(-22 / 3) / 1.2, rel=0.03)
+    assert marks["band_v"] == pytest.approx(1.2e-3)
+
+
+def test_settling_refuses_a_full_scale_far_from_the_supply():
+    with pytest.raises(plot_settling.WaveError):
+        plot_settling.settling(*settling_wave(vdd=1.2), 0.79)
 
 
 def test_settling_without_a_rise_fails():
     time, residue, ph2, vdda = settling_wave()
     ph2[time > 380e-9] = 0.0
     with pytest.raises(plot_settling.WaveError):
-        plot_settling.settling(time, residue, ph2, vdda)
+        plot_settling.settling(time, residue, ph2, vdda, 1.2)
 
 
 def test_settling_cut_short_fails():
     time, residue, ph2, vdda = (array[:5000] for array in settling_wave())
     with pytest.raises(plot_settling.WaveError):
-        plot_settling.settling(time, residue, ph2, vdda)
+        plot_settling.settling(time, residue, ph2, vdda, 1.2)
 
 
 def test_settling_script_draws_and_prints(tmp_path, capsys):
     wave = tmp_path / "wave.txt"
     write_wave(wave, *settling_wave())
     output = tmp_path / "settling.png"
-    assert plot_settling.main([str(wave), str(output)]) == 0
+    assert plot_settling.main([str(wave), str(output), "--vdd", "1.2"]) == 0
     assert 0 < output.stat().st_size < 100_000
     assert "error_pct_fs = 0.0163" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("name", ["missing.txt", "settle_wave_garbled.txt", "settle_wave_columns.txt"])
 def test_settling_script_fails_on_a_bad_wave(tmp_path, name):
-    assert plot_settling.main([str(CASES / name), str(tmp_path / "settling.png")]) == 1
+    assert plot_settling.main([str(CASES / name), str(tmp_path / "settling.png"), "--vdd", "1.2"]) == 1
     assert not (tmp_path / "settling.png").exists()
 
 
