@@ -50,10 +50,11 @@ xd5 ib5 ib5 vdda vdda sg13_lv_pmos w=2u l=1u
 
 .control
 set num_threads=1
-save v(vdda) v(ph2) v(r1p) v(r1n) v(b7) v(b0)
+save v(vdda) v(vdda_s) v(ph2) v(r1p) v(r1n) v(b7) v(b0)
 tran 0.2n 600n uic
-let half = v(vdda)[0] / 2
-let fullscale = v(vdda)[0]
+* full scale from the source, since under uic the supply node starts below VDDA
+let half = v(vdda_s)[0] / 2
+let fullscale = v(vdda_s)[0]
 meas tran tph2 when v(ph2)=$&half rise=1 td=370n
 let t22 = tph2 + 22e-9
 let tfinal = tph2 + 190e-9
