@@ -28,8 +28,9 @@ First review
      - The flash thresholds are lowered by fine[1:0] quarter LSBs, set for each sample to the
        fraction of that sample's weight, so the sum is floor(W + r1) exactly.
      - ``tests/digital/tb_naiadc_digital.sv`` (weights with quarter-LSB errors, exact codes
-       expected; the same bench fails with fine held at 0). The model's DNL rows and a model
-       run with the shift held at 0 come with the model.
+       expected; the same bench fails with fine held at 0). The model's DNL rows, and the model
+       bench's run with the shift held at 0 (fine0_dnl_max_lsb, fine0_sndr_db, judged by no
+       row).
    * - 2
      - Averaging a 1 LSB quantizer with 0.13 LSB rms of noise biases each reading by up to
        0.25 LSB. All half steps are misread alike, W(+-4) is off by +1.4 to -3.9 LSB, and an
@@ -130,14 +131,19 @@ Second review
      - medium
      - The model must take skew between the MDAC and the comparators and the held value's
        harmonics from a transistor run of the sampling front end at 9.3 MHz at each corner.
-     - Model (not built yet).
+     - The model bench's front-end run: bootstrap drivers, C1, the DAC halves and the eight
+       networks tracking a -1 dBFS 9.3 MHz sine at the corner, fitted for the tracking time
+       constant and its change with the input (sample_tau_ps and its slope and curvature) and
+       the skew of the networks behind the MDAC (comparator_skew_ps).
    * - 13
      - The model had no capacitor mismatch, so its rows would pass even if calibration did
        nothing.
      - medium
      - The model must carry fixed-seed capacitor mismatch in every stage at the kit's sigma,
        with a case whose stage-1 error fails DNL uncalibrated and passes calibrated.
-     - Model (not built yet).
+     - The model draws every capacitor of every stage at the kit's MIM matching with a fixed
+       seed. The rows model_known_error_uncalibrated and model_known_error_calibrated hold
+       the known-error case of finding 22.
 
 Review of the first landing
 ---------------------------
@@ -233,4 +239,6 @@ was reviewed again. Findings 21 and 22 bear on the calibration sequencer and the
      - low
      - The model bench prints the worst stage-1 step error before and after calibration and
        runs a case with a known 1 LSB error per step.
-     - The model bench, with the model.
+     - The model bench: step_error_before_lsb and step_error_after_lsb (row model_step_error,
+       pending), and the known-error case, which must miss DNL uncalibrated and meet it
+       calibrated (rows model_known_error_uncalibrated and model_known_error_calibrated).
