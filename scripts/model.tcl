@@ -138,6 +138,8 @@ meas tran slew max rate from=1n to=12n
 let tau_ns = 1e9 * (t1 - t10) / ln(10)
 let slew_v_per_ns = slew * 1e-9
 let step_v = size
+let kick = abs(v(sump) - v(sumn))
+meas tran kick_v max kick from=1n to=3n
 echo \"tau_ns = \$&tau_ns\"
 echo \"slew_v_per_ns = \$&slew_v_per_ns\"
 echo \"step_v = \$&step_v\"
@@ -157,10 +159,12 @@ set tau(1) [figure $log tau_ns amplifier1]
 set slew(1) [figure $log slew_v_per_ns amplifier1]
 set step_size(1) [figure $log step_v amplifier1]
 
-# A step that never started means the step sources missed the DAC. A slow amplifier that is
-# still moving at 20 ns is left to the model, whose settling follows the slew rate.
-if {$step_size(1) < 0.01 * $vref} {
-    puts stderr "model: the stage-1 output moved [fmt $step_size(1)] V on a step of Vref"; exit 1
+# The step kicks the summing nodes through half of C3 whatever the amplifier does, so a
+# summing node that never moved means the step sources missed the DAC. An amplifier that hardly
+# moves (a starved bias) is measured as it is, and the model's settling follows its slew rate.
+set kick(1) [figure $log kick_v amplifier1]
+if {$kick(1) < 1e-3} {
+    puts stderr "model: the summing nodes moved [fmt $kick(1)] V on a step of Vref"; exit 1
 }
 
 foreach {stage file outp outn} {2 benches/mdac2_loop.sp oap oan 3 benches/mdac3_loop.sp oap oan} {
