@@ -80,7 +80,12 @@ the bias generator a tenth of its width (model_sndr). In CI c2eba29 the last mad
 miss at tt, ss_hot and ff_cold (51.9, 50.8 and 52.9 dB), but the model bench stopped at
 ss_cold on a guard that took the starved amplifier's 2.4 mV step for a broken deck, so
 signoff did not count the fault caught. 8c7f941 mends the guard (doc/failures/model_step_guard.md).
-@@FAULTRUN@@
+On a clean clone of 8c7f941, `signoff run signoff/naiadc.toml --only faults` ran the patched
+copies: with the bias fault the model bench now gave figures at every corner, model_sndr
+51.87 (tt), 50.76 (ss_hot), 51.02 (ss_cold) and 52.95 dB (ff_cold), all below 56 dB, and the
+calibration fault gave 65 logic_bench failures. Its verdict was not reached in this session,
+because the same command also reruns the intact deck benches, which had not finished when the
+session ended; the whole CI was not rerun on 8c7f941.
 
 The crossings of the corners (ss at -20 C with bcs passives, ff at 85 C and 1.14 V with wcs
 and with bcs passives, tt with wcs and with bcs passives) pass every judged row except
@@ -105,7 +110,7 @@ eight cores.
 | Converter, ss_hot, record run again from zero volts | 3084 s | 1500 s | CI c2eba29 |
 | Converter, tt, old and new record settings on the same record | 3791 s and 1727 s (no model part) | | `signoff sim` of b0645ed, doc/converter_settings.md |
 | Model, per corner: characterisation, calibration, tone, histogram, known-error case | 209 s (ff_cold) to 267 s (ss_cold) | 300 s | CI c2eba29 |
-| Model fault (stage-1 bias), model_sndr at four corners | 210 s (tt), 204 s (ss_hot), 242 s (ff_cold); ss_cold stopped (see below) | 1200 s | CI c2eba29 |
+| Model fault (stage-1 bias), model_sndr at four corners | 209 + 199 + 402 + 193 = 1003 s (tt, ss_hot, ss_cold, ff_cold) | 1200 s | faults run of 8c7f941 (below) |
 | Comparator offset, 30 samples, tt | 1011 s | 900 s | CI c2eba29 |
 | Stage-1 MDAC offset, 30 samples, tt | 634 s schematic; 1765 s extracted | 900 s | CI c2eba29; `signoff sim` of 14f96dd |
 | Stage-1 settling, four corners | 3781 s | | CI c2eba29 |
