@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sym)))
 
-.PHONY: all views netlist layout cosim model model-sweeps convert test signoff check crossings clean
+.PHONY: all views netlist layout ties cosim model model-sweeps convert test signoff check crossings clean
 
 # every view, then one conversion at the typical corner
 all: convert
@@ -44,6 +44,10 @@ build/gds/mdac1.gds: layout/mdac1.tcl layout/mdac1_amplifiers.tcl layout/mark_re
 	! grep -E '^Error|no metal4 track' build/gds/mdac1.log
 	test -s $@
 	$(KLAYOUT_PYTHON) layout/mark_resistors.py $@
+
+# LU.b on every part of each NMOS diffusion, which the kit's deck tests only per shape
+ties: build/gds/mdac1.gds scripts/substrate_ties.py
+	$(KLAYOUT_PYTHON) scripts/substrate_ties.py $<
 
 doc/mdac1_layout.png: build/gds/mdac1.gds scripts/plot_layout.py
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $< $@
@@ -83,7 +87,7 @@ convert: views
 	signoff sim signoff/naiadc.toml converter --corner tt
 	cat build/signoff/naiadc.sim.converter/spec/converter/tt/record.txt
 
-test: views
+test: views ties
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/; both run even when the first fails

@@ -4,7 +4,11 @@ MDAC1 loop stability, amplification phase
 .include $ROOT/spice/wires/stage1_wires.spice
 * The switch drivers' stacked NMOS float at DC when both inputs are low, so a 1 Tohm shunt
 * gives them a DC path, and noopiter skips a plain Newton start that never converges here.
-.option method=gear reltol=1e-4 rshunt=1e12 noopiter keepopinfo
+* KLU: under the SPARSE solver the operating point of the extracted mdac1 at ss_cold fails
+* dynamic and true gmin stepping, source stepping and the transient op, even from the
+* starting guesses below; under KLU it converges at every corner, and at tt the phase
+* margins are those of SPARSE to 0.001 deg.
+.option method=gear reltol=1e-4 rshunt=1e12 noopiter keepopinfo klu
 
 * supplies and references
 vvdda vdda_s 0 {vdd}
@@ -68,8 +72,7 @@ iprbn 0 gnp dc 0 ac 0
 vprbp gpp gpp_boost dc 0 ac 0
 iprbp 0 gpp dc 0 ac 0
 
-* Starting guesses for the operating point: without them the extracted mdac1 at ss_cold
-* failed gmin and source stepping, with them it converged in 12 s of dynamic gmin stepping.
+* Starting guesses for the operating point, near the levels that it settles to
 .nodeset v(voutp)={0.5*vdd} v(voutn)={0.5*vdd} v(flipp)={0.5*vdd} v(flipn)={0.5*vdd}
 .nodeset v(sump)={0.25*vdd} v(sumn)={0.25*vdd} v(vcmfb)=0.34
 

@@ -178,8 +178,10 @@ proc amp::ring {kind net x1 y1 x2 y2} {
     amp::bus $net [expr {$x1 + 0.35}] [expr {$x2 - 0.35}] $y
 }
 
-# A well tie across the rows, painted by amp::ties once the width is known. The kit wants
-# every PMOS within 20 um of one (LU.a), which the ring alone does not give a tall well.
+# A tie across the rows, painted by amp::ties once the width is known. The kit's rules want
+# every part of a PMOS diffusion within 20 um of a well tie (LU.a) and every part of an NMOS
+# diffusion within 20 um of a substrate tie (LU.b), which the rings alone do not give a tall
+# well or the middle of the OTA's 54 um wide NMOS rows.
 proc amp::tie {kind y} {
     variable ties
     lappend ties [list $kind [expr {$y + 0.3}]]
@@ -499,11 +501,12 @@ proc amp::resistor {name x y l left right} {
 proc draw_ota {} {
     amp::start ota
 
-    # NMOS sinks: fixed part in two rows, CMFB part, then the cascodes
+    # NMOS sinks: fixed part in two rows, a substrate tie, CMFB part, then the cascodes
     set y 1.0
     lassign [amp::pair xn xp vss 14] strips owner
     set y [amp::stack n $y 7.65 1.5 $strips [amp::repeat vbn 28] {xn xp}]
     set y [amp::stack n $y 7.65 1.5 $strips [amp::repeat vbn 28] {xn xp}]
+    set y [amp::tie p $y]
     set y [amp::stack n $y 3.0 1.5 $strips [amp::repeat vcmfb 28] {xn xp}]
     set y [amp::stack2 n $y 4.0 0.5 \
         [list [amp::single outn xn 28] [amp::repeat gnn 28] {outn xn}] \

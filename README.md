@@ -130,7 +130,7 @@ signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 | Command | What it does |
 |---|---|
 | `make` | netlists every xschem leaf, draws mdac1 in Magic, builds the logic for ngspice's d_cosim, and runs the converter at the typical corner, printing its 16 codes |
-| `make check` | the tests (`pytest`), then `signoff run`, whole, on each configuration in signoff/ (mdac1.toml, naiadc.toml); this is what `.ci/run` calls |
+| `make check` | the tests (the substrate-tie check on the built mdac1, doc/mdac1_layout.md, then `pytest`), then `signoff run`, whole, on each configuration in signoff/ (mdac1.toml, naiadc.toml); this is what `.ci/run` calls |
 
 Some targets are not part of CI: `make crossings` runs each block's shortest bench at the
 corner crossings (doc/crossings.md), `make model-sweeps` runs the model's longer sweeps from a
@@ -155,7 +155,7 @@ that the tools and the flow are present.
 | rtl/ | naiadc_digital with its calibration sequencer, and its d_cosim wrapper |
 | model/ | the real-number model, one module a stage, and its testbench with the logic |
 | flow/ | the stock OpenROAD flow's configuration and constraints for the logic |
-| scripts/ | the command benches (converter, model, logic bench, logic flow, reset test) and the crossing runs (Tcl), the analysis, model figures, plots and CPU table (Python, numpy), the netlister |
+| scripts/ | the command benches (converter, model, logic bench, logic flow, reset test) and the crossing runs (Tcl), the analysis, model figures, plots and CPU table (Python, numpy), the substrate-tie check (KLayout), the netlister |
 | signoff/ | the configurations (naiadc of kind models, mdac1 of kind analog), the locked limits (copies, never edited) and the pending list |
 | tests/ | pytest tests, digital testbenches, tests/cases/, tests/faults/ (the planted booster, bias, calibration and layout faults) |
 | doc/ | datasheet, design review table, model, calibration and logic-flow pages, failure notes and attempt records, layout, crossings, converter settings and model sweeps notes, plots |

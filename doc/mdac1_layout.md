@@ -20,7 +20,7 @@ Metal4. The OTA and its four boosters form one row under the stacks, with a chan
 Metal4 tracks between the row and the stacks. The OTA is mirrored so that its P-side ports
 face the P half, which keeps the summing-node tracks short and uncrossed. The CMFB sits
 alone above the array, halfway between the two flip-side bus lines, and its outputs drop to
-the OTA on two Metal5 lines beside the array. The block is 264.5 um wide and 639.9 um tall.
+the OTA on two Metal5 lines beside the array. The block is 264.5 um wide and 641.1 um tall.
 
 | Area | Contents |
 |---|---|
@@ -73,6 +73,13 @@ extracted netlist. signoff evaluates the leaves' parameter expressions (w='28u*s
 the bootstrap's Cboost formula) itself, so the schematic is the one the benches simulate.
 A planted fault, tests/faults/mdac1_bus_spacing.patch, steps the bus lines 0.1 um apart
 and must fail the drc check.
+
+The kit's deck tests the substrate-tie rule LU.b per diffusion shape, so a wide NMOS row that
+reaches a tie at its ends passes it. `make ties` (part of `make test`) runs
+scripts/substrate_ties.py on the built GDS, which measures every part of each N+Activ outside
+NWell against the rule's 20 um. tests/test_substrate_ties.py builds the layout with
+tests/faults/ota_substrate_tie.patch, which leaves out the OTA's substrate tie row between its
+NMOS rows, and expects the check to fail.
 
 ## Results
 

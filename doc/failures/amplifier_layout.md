@@ -11,3 +11,14 @@ The four amplifier leaves (layout/mdac1_amplifiers.tcl) were checked alone with 
 | ota | LU.a: PMOS more than 20 um from a well tie, four places | The VDDA well holds eleven rows and about 80 um of height, with ties only on its ring | A tie row between the PMOS rows |
 
 After these fixes all four cells pass DRC with no violation and match in LVS (ota: 36 devices and 22 ports, with its reference capacitor CREF).
+
+## LU.b in the OTA's NMOS rows
+
+| Cell | Failure | Cause | Fix |
+|---|---|---|---|
+| ota | LU.b: the middle of the CMFB sink row and of the cascode rows more than 20 um from a substrate tie, three places | The NMOS rows are 53.5 um wide and the substrate ring round the NMOS block was their only tie: from the CMFB row up, the middle of the wide rows lay more than 20 um from the ring's sides and bottom. The kit's main deck tests LU.b per diffusion shape, and each row comes within 20 um of the ring at its ends, so the drc check of signoff/mdac1.toml passed | A substrate tie row across the NMOS rows between the second sink row and the CMFB row |
+
+scripts/substrate_ties.py measures every part of each N+Activ outside NWell against the 20 um
+(`make ties`, part of `make test`), and tests/test_substrate_ties.py builds the layout with
+tests/faults/ota_substrate_tie.patch, which leaves the tie row out, and expects the check to
+fail.
