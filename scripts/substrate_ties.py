@@ -55,10 +55,8 @@ def main(argv):
         top = layout.cell(tops[0])
 
     def region(spec):
-        index = layout.find_layer(*spec)
-        if index is None:
-            return db.Region()
-        return db.Region(top.begin_shapes_rec(index))
+        # layer() adds an empty layer where the file has none
+        return db.Region(top.begin_shapes_rec(layout.layer(*spec)))
 
     activ = region(ACTIV)
     if activ.is_empty():
