@@ -4,11 +4,7 @@ MDAC1 loop stability, amplification phase
 .include $ROOT/spice/wires/stage1_wires.spice
 * The switch drivers' stacked NMOS float at DC when both inputs are low, so a 1 Tohm shunt
 * gives them a DC path, and noopiter skips a plain Newton start that never converges here.
-* KLU: under the SPARSE solver the operating point of the extracted mdac1 at ss_cold fails
-* dynamic and true gmin stepping, source stepping and the transient op, even from the
-* starting guesses below; under KLU it converges at every corner, and at tt the phase
-* margins are those of SPARSE to 0.001 deg.
-.option method=gear reltol=1e-4 rshunt=1e12 noopiter keepopinfo klu
+.option method=gear reltol=1e-4 rshunt=1e12 noopiter keepopinfo
 
 * supplies and references
 vvdda vdda_s 0 {vdd}
@@ -106,6 +102,13 @@ ls4 s4 0 1e12
 ls5 s5 0 1e12
 
 .control
+* KLU: under the SPARSE solver the operating point of the extracted mdac1 at ss_cold fails
+* dynamic and true gmin stepping, source stepping and the transient op, even from the
+* starting guesses above; under KLU it converges at every corner, and at tt the phase
+* margins are those of SPARSE to 0.001 deg. It is set here and not on the .option line
+* because the model's stage-1 deck takes this circuit with a control block of its own that
+* runs .noise, which KLU does not support.
+option klu
 * differential, voltage then current
 alter vprp acmag=0.5
 alter vprn acmag=-0.5
