@@ -83,10 +83,12 @@ NMOS rows, and expects the check to fail.
 
 ## Results
 
-From the clean-clone CI run of 16d0ca4 (`signoff run signoff/mdac1.toml`, SIGNOFF PASS): DRC
+From the clean-clone CI run of 83194fb (`signoff run signoff/mdac1.toml`, SIGNOFF PASS): DRC
 has no violation, LVS matches, the extraction holds 6222 fF of wiring, the block's area is
-169,277 um2, and the planted bus-spacing fault is caught by DRC. The loop bench on the
-extracted netlist, with the 40 fF output run to stage 2 outside the block, gives:
+169,594 um2, and the planted bus-spacing fault is caught by DRC. In the same run `make ties`
+found no part of N+Activ beyond 20 um of a substrate tie, and tests/test_substrate_ties.py
+passed with its planted fault caught. The loop bench on the extracted netlist, with the 40
+fF output run to stage 2 outside the block, gives:
 
 | Corner | Phase margin (deg) | Inner loops (deg) | Output CM error (mV) |
 |---|---|---|---|
