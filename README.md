@@ -134,7 +134,7 @@ signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/p
 | Command | What it does |
 |---|---|
 | `make` | netlists every xschem leaf, draws mdac1 in Magic, builds the logic for ngspice's d_cosim, and runs the converter at the typical corner, printing its 16 codes |
-| `make check` | the tests (the substrate-tie check on the built mdac1, doc/mdac1_layout.md, then `pytest`), then `signoff run`, whole, on each configuration in signoff/ (mdac1.toml, naiadc.toml); this is what `.ci/run` calls |
+| `make check` | the tests (`make ties`, the substrate-tie check on the built mdac1, then `pytest`), then `signoff run`, whole, on each configuration in signoff/ (mdac1.toml, naiadc.toml); this is what `.ci/run` calls |
 
 Some targets are not part of CI: `make crossings` runs each block's shortest bench at the
 corner crossings (doc/crossings.md), `make model-sweeps` runs the model's longer sweeps from a

@@ -82,10 +82,10 @@ steps from 0. doc/calibration.md gives the whole sequence.
 
 Limits are the specification's. Each figure names its source (model, schematic or the
 extracted mdac1) and its run. CI c2eba29 is a clean-clone `.ci/run` of this design, with an
-empty HOME, on eight cores, and CI 83194fb the same after the OTA's substrate tie row; the
-mdac1 layout rows cite the latter. The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold
-(1.14 V, -20 C) and ff_cold (1.26 V, -20 C). The list of open items, with their figures, is
-`signoff/pending`.
+empty HOME, on eight cores, and CI 83194fb is one after the OTA's substrate tie row; the
+mdac1 layout rows cite the latter. The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C),
+ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C). The list of open items, with their
+figures, is `signoff/pending`.
 
 | Row | Limit | Figure | Source, run |
 |---|---|---|---|
