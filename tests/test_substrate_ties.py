@@ -28,24 +28,17 @@ def parts(result):
 
 
 def build_layout(tmp_path, patch=None):
-    for tool in ("magic", "patch"):
+    """mdac1's GDS from a copy of layout/, through the Makefile's own target."""
+    for tool in ("magic", "patch", "make"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
     shutil.copytree(ROOT / "layout", tmp_path / "layout")
     if patch:
         subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)],
                        cwd=tmp_path, check=True, capture_output=True)
-    out = tmp_path / "build" / "gds"
-    out.mkdir(parents=True)
-    rc = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "../../layout/mdac1.tcl"],
-                   cwd=out, stdin=subprocess.DEVNULL, capture_output=True, check=True,
-                   timeout=600)
-    gds = out / "mdac1.gds"
-    assert gds.stat().st_size > 0
-    return gds
+    subprocess.run(["make", "-f", str(ROOT / "Makefile"), "-C", str(tmp_path),
+                    "build/gds/mdac1.gds"], check=True, capture_output=True, timeout=600)
+    return tmp_path / "build" / "gds" / "mdac1.gds"
 
 
 def test_missing_tie_row_in_the_ota_is_caught(tmp_path):

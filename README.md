@@ -42,7 +42,7 @@ pending, faults 3 of 3), and the mdac1 layout rows cite it.
 | Stage-1 loop phase margin, extracted | at least 60 deg | 86.9 deg (ff_cold) to 90.7 deg (ss_cold); output common mode within 2.9 mV of VCM | extracted, mdac1.toml, CI 83194fb |
 | Stage-1 CMFB and booster loops, extracted | at least 60 deg | 67.5 deg (ff_cold) | extracted, mdac1.toml, CI 83194fb |
 | mdac1 DRC, LVS, extraction, planted layout fault | no error, match, caught | no DRC error, LVS match, fault caught by DRC; SIGNOFF PASS | mdac1.toml, CI 83194fb |
-| Substrate ties on every part of each NMOS diffusion, planted fault | kit rule LU.b: at most 20 um; caught | no part beyond 20 um; the left-out tie row is caught | `make ties` and tests/test_substrate_ties.py, CI 83194fb |
+| Substrate ties on every part of each NMOS diffusion, planted fault | kit rule LU.b: at most 20 um; caught | no part beyond 20 um; the left-out tie row is caught | drawn layout, `make ties` and tests/test_substrate_ties.py, CI 83194fb |
 | Stage-1 residue within 0.1 % of full scale at 22 ns | at most 0.1 % | extracted: fails at ss_cold (0.214 %, read with the bench's earlier full scale, which at tt read about a third high) and at ss_hot; 0.031 % at tt; pending (naiadc_extracted). Schematic with wire estimate: 0.049 % (ss_cold), 0.032 % (ss_hot), 0.0054 % (tt), 0.0002 % (ff_cold) | extracted, `signoff sim` of b77d8dd (ss_cold) and of 2195595 (tt, datasheet plot), ss_hot no figure recorded; schematic with wire estimate, mdac1_settle, CI c2eba29 |
 | Code error, 16 conversions of a 1.25 MHz sine, tt | at most 2 LSB | 0.596 LSB; stage-1 output common mode 3.5 mV from VCM at the first counted conversion | schematic, converter, CI c2eba29 |
 | Code error, same record, every corner | at most 2 LSB | tt 0.596, ff_cold 1.216, ss_hot 0.920 LSB (printed after a restart from zero volts, which voids the run for signoff); ss_cold stopped from both starts; pending | schematic, converter, CI c2eba29 |

@@ -18,15 +18,18 @@ replica it replaced, and small changes to the deck moved the iteration count bet
 With the OTA's substrate tie row in the layout, the extracted mdac1's operating point failed
 at ss_cold under the SPARSE solver: dynamic and true gmin stepping, source stepping and the
 transient operating point, for each AC sweep, until signoff's 30-minute time-out. The tie
-row adds no device and no DC path, and the margins at ss_cold are those of the layout before
-it, so it was the solver's path that broke. Guesses on the OTA's bias, cascode and booster
-nodes did not help unless the tail node of the input pair had one too, and that node is
-xdut.xota.tail in the schematic but xdut.xota_tail in the extracted netlist, while a
-.nodeset on a node that does not exist stops ngspice. The bench now sets `option klu` in its
-control block: under KLU the operating point converges at every corner, at ss_cold without
-the guesses too, and at tt the phase margins agree with SPARSE's. On the deck's .option line
-KLU also reached the model's stage-1 deck, which takes the bench's circuit with a control
-block of its own, and stopped its .noise analysis ('Noise simulation is not (yet) supported
-with option KLU'), so every model and converter row gave no value. At tt the bench's
-analysis time was 279 s under SPARSE and 114 to 129 s under KLU (runs of signoff/mdac1.toml
-on the layout with the tie row; 129 s in the clean-clone CI run of 2736935).
+row adds no device and no DC path, and once the bench ran (under KLU, below) the extracted
+margins at ss_cold were those of the layout before it (90.7 deg and -2.89 mV in the
+clean-clone CI runs of 16d0ca4 and 83194fb), so it was the solver's path that broke. Guesses
+on the OTA's bias, cascode and booster nodes did not help unless the tail node of the input
+pair had one too, and that node is xdut.xota.tail in the schematic but xdut.xota_tail in the
+extracted netlist, while a .nodeset on a node that does not exist stops ngspice. The bench
+now sets `option klu` in its control block: under KLU the operating point converges at every
+corner, at ss_cold without the guesses too (an operating point run by hand on the extracted
+netlist), and at tt the phase margins agree with SPARSE's to 0.001 deg (the whole deck run
+by hand both ways). On the deck's .option line KLU also reached the model's stage-1 deck,
+which takes the bench's circuit with a control block of its own, and stopped its .noise
+analysis ('Noise simulation is not (yet) supported with option KLU'), so every model and
+converter row gave no value. At tt the bench's analysis time on the extracted mdac1 was 279
+s under SPARSE (a `signoff run signoff/mdac1.toml` on the working tree that became 3625f66)
+and 104 s under KLU (clean-clone CI run of 83194fb).
